@@ -1,0 +1,20 @@
+// Packs the DWA ports into one input and one output vector for ngspice's d_cosim.
+`timescale 1ns / 1ps
+
+module dwa_cosim (
+    input  logic [6:0] stimulus,  // clk rst_n en even therm[2:0]
+    output logic [6:0] response   // first sel_d[2:0] sel[2:0]
+);
+
+    dwa dut (
+        .clk   (stimulus[6]),
+        .rst_n (stimulus[5]),
+        .en    (stimulus[4]),
+        .even  (stimulus[3]),
+        .therm (stimulus[2:0]),
+        .sel   (response[2:0]),
+        .sel_d (response[5:3]),
+        .first (response[6])
+    );
+
+endmodule

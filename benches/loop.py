@@ -1,0 +1,94 @@
+"""Runs the 256-cycle loop deck on transistors at the corner that signoff sets and prints its figures."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+PERIOD = 1562.5e-9
+CYCLES = 256
+RELEASE = 1550e-9
+SAMPLE_INPUT = 759e-9       # end of phi1, before phi1 falls at 760 ns
+SAMPLE_COMPARATOR = 754e-9  # before latch rises at 755 ns
+SAMPLE_DECISION = 785e-9    # decision held, before phi2 at 790 ns
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"loop: {name} is not set; run this bench through signoff")
+    return value
+
+
+def build_logic(folder):
+    vvp = folder / "dwa.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "dwa.sv"),
+                    str(ROOT / "benches" / "dwa_cosim.sv")], check=True)
+
+
+def write_spiceinit(folder):
+    models = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def write_deck(folder, vdd):
+    stop = (CYCLES + 1) * PERIOD + 50e-9
+    deck = (ROOT / "benches" / "loop.sp").read_text()
+    for token, value in {"@HEADER@": environment("SIGNOFF_HEADER"), "@NETLIST@": environment("SIGNOFF_NETLIST"),
+                         "@ROOT@": str(ROOT), "@VDD@": f"{vdd:g}", "@TSTOP@": f"{stop:.4e}"}.items():
+        deck = deck.replace(token, value)
+    path = folder / "loop.sp"
+    path.write_text(deck)
+    return path
+
+
+def figures(waves, vdd):
+    time = waves["time"]
+    starts = (1 + measure.np.arange(CYCLES)) * PERIOD
+    differential = waves["outp"] - waves["outn"]
+
+    u = measure.sample(time, waves["inp"] - waves["inn"], starts + SAMPLE_INPUT)
+    bits = [measure.sample(time, waves[f"dout{k}"], starts + SAMPLE_DECISION) for k in range(3)]
+    v = measure.dac_levels(bits, vdd)
+    comparator = measure.sample(time, waves["sump"] - waves["sumn"], starts + SAMPLE_COMPARATOR)
+    ladder = measure.sample(time, waves["thp"] - waves["thn"], starts + SAMPLE_COMPARATOR)
+
+    stop = starts[-1] + PERIOD
+    power = sum(max(0.0, measure.average_power(time, waves[name], RELEASE, stop))
+                for name in ("p_vdd", "p_vrefp", "p_vrefn", "p_vcm"))
+    return {
+        "ota_peak_v": measure.peak_magnitude(time, differential, RELEASE),
+        "overload_ratio": measure.overload_ratio(comparator, float(measure.np.mean(ladder))),
+        "shaped_error_dbfs": measure.shaped_error_dbfs(v, u),
+        "power_uw": power * 1e6,
+        "ladder_step_mv": float(measure.np.mean(ladder)) * 1e3,
+        "ota_end_phi1_rms_v": float(measure.np.sqrt(measure.np.mean(
+            measure.sample(time, differential, starts + SAMPLE_INPUT) ** 2))),
+    }
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    build_logic(folder)
+    write_spiceinit(folder)
+    deck = write_deck(folder, vdd)
+    (folder / "loop_waves.txt").unlink(missing_ok=True)
+    with open(folder / "loop.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"loop: ngspice exited with {result.returncode}; see {folder / 'loop.log'}")
+    for name, value in figures(measure.read_waveforms(folder / "loop_waves.txt"), vdd).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

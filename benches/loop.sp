@@ -1,0 +1,83 @@
+Whasel loop, reset then 256 cycles at -6 dBFS and 5 kHz
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/whasel.spice
+
+.param period=1562.5n amplitude=0.225 fin=5k
+
+* SUPPLY, REFERENCES AND BIAS
+vdd vdd 0 {vdd}
+vrp vrefp_source 0 1.05
+rrp vrefp_source vrefp 50
+vrn vrefn_source 0 0.15
+rrn vrefn_source vrefn 50
+vcms vcm_source 0 0.6
+rcm vcm_source vcm 50
+iib vdd ibias 1u
+
+* CLOCKS, 2 ns edges through 200 ohm
+vphi1 phi1_source 0 pulse(0 {vdd} 0 2n 2n 758n {period})
+vphi1e phi1e_source 0 pulse(0 {vdd} 0 2n 2n 748n {period})
+vlatch latch_source 0 pulse(0 {vdd} 755n 2n 2n 743n {period})
+vphi2 phi2_source 0 pulse(0 {vdd} 790n 2n 2n 748n {period})
+vphi2e phi2e_source 0 pulse(0 {vdd} 790n 2n 2n 738n {period})
+veven even_source 0 pulse({vdd} 0 1550n 2n 2n 1560.5n {2*period})
+vrst rst_source 0 pwl(0 0 1550n 0 1552n {vdd})
+rphi1 phi1_source phi1 200
+rphi1e phi1e_source phi1e 200
+rlatch latch_source latch 200
+rphi2 phi2_source phi2 200
+rphi2e phi2e_source phi2e 200
+reven even_source even 200
+rrst rst_source rst_n 200
+
+* INPUT, -6 dBFS differential through 200 ohm
+vinp inp_source 0 sin(0.6 {amplitude} {fin})
+vinn inn_source 0 sin(0.6 {-amplitude} {fin})
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* MODULATOR
+xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch even rst_n
++ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk whasel
+vten test_en 0 0
+vtsel test_sel 0 0
+cpad atest 0 2p
+rpad atest 0 10meg
+
+* DWA LOGIC, Icarus through d_cosim
+vdwaen dwa_en 0 {vdd}
+abits [dwa_clk rst_n dwa_en even dout2 dout1 dout0] [d_clk d_rst d_en d_even d_t2 d_t1 d_t0] tobits
+.model tobits adc_bridge(in_low=0.5 in_high=0.6)
+adwa [d_clk d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
+.model dwa d_cosim simulation="ivlng" sim_args=["dwa.vvp"]
+alevels [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [first seld2 seld1 seld0 sel2 sel1 sel0] tolevels
+.model tolevels dac_bridge(out_low=0 out_high=@VDD@ t_rise=1n t_fall=1n)
+
+.tran 1n @TSTOP@ 0 10n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn) v(xdut.thp) v(xdut.thn)
++ v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(vdd) v(vrefp_source) v(vrefn_source) v(vcm_source)
++ i(vdd) i(vrp) i(vrn) i(vcms)
+run
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let sump = v(xdut.sump)
+let sumn = v(xdut.sumn)
+let thp = v(xdut.thp)
+let thn = v(xdut.thn)
+let inp = v(inp)
+let inn = v(inn)
+let dout0 = v(dout0)
+let dout1 = v(dout1)
+let dout2 = v(dout2)
+let p_vdd = -v(vdd)*i(vdd)
+let p_vrefp = -v(vrefp_source)*i(vrp)
+let p_vrefn = -v(vrefn_source)*i(vrn)
+let p_vcm = -v(vcm_source)*i(vcms)
+wrdata loop_waves.txt outp outn sump sumn thp thn inp inn dout0 dout1 dout2 p_vdd p_vrefp p_vrefn p_vcm
+.endc
+.end

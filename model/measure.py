@@ -1,0 +1,99 @@
+"""Figures of the 256-cycle loop run, from ngspice's written waveforms."""
+
+import numpy as np
+
+FULL_SCALE = 0.9        # V differential
+SINC_LENGTH = 32
+SINC_ORDER = 3
+
+
+def read_waveforms(path):
+    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2 or header[0] != "time":
+            raise ValueError(f"{path}: no vector names on the first line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise ValueError(f"{path}:{number}: {len(fields)} columns where the header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: non-finite values or time running backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def sample(time, values, instants):
+    """Values at the given instants, linearly interpolated; every instant must lie in the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("sampling instants outside the record")
+    return np.interp(instants, time, values)
+
+
+def peak_magnitude(time, values, start):
+    """Largest |value| from start to the end of the record, over every time point."""
+    window = time >= start
+    if not np.any(window):
+        raise ValueError("no time points after the start")
+    return float(np.max(np.abs(values[window])))
+
+
+def overload_ratio(comparator_input, ladder_step):
+    """Peak comparator input at the latch instants over two ladder steps."""
+    comparator_input = np.asarray(comparator_input, dtype=float)
+    if comparator_input.size == 0 or not ladder_step > 0:
+        raise ValueError("need comparator samples and a positive ladder step")
+    return float(np.max(np.abs(comparator_input)) / (2.0 * ladder_step))
+
+
+def dac_levels(bits, vdd):
+    """DAC level (2N - 3)/3 x 0.9 V for N comparators high; bits has one row per comparator."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] != 3:
+        raise ValueError("need three comparator outputs")
+    high = bits > vdd / 2
+    undecided = np.abs(bits - vdd / 2) < 0.3 * vdd
+    if np.any(undecided):
+        raise ValueError("a comparator output is between the rails at a sampling instant")
+    count = high.sum(axis=0)
+    if np.any(np.diff(high.astype(int), axis=0) > 0):
+        raise ValueError("comparator outputs are not a thermometer code")
+    return (2 * count - 3) / 3 * FULL_SCALE
+
+
+def sinc_filter(record):
+    kernel = np.ones(SINC_LENGTH)
+    for _ in range(SINC_ORDER - 1):
+        kernel = np.convolve(kernel, np.ones(SINC_LENGTH))
+    kernel /= kernel.sum()
+    if len(record) < len(kernel):
+        raise ValueError(f"need at least {len(kernel)} samples for the sinc filter")
+    return np.convolve(record, kernel, mode="valid")
+
+
+def shaped_error_dbfs(v, u):
+    """rms of sinc3 (length 32) of v - u over the filter's valid outputs, against a full-scale sine."""
+    v, u = np.asarray(v, dtype=float), np.asarray(u, dtype=float)
+    if v.shape != u.shape or v.ndim != 1:
+        raise ValueError("output and input records differ in length")
+    filtered = sinc_filter(v - u)
+    rms = np.sqrt(np.mean(filtered ** 2))
+    return float(20 * np.log10(max(rms, 1e-12) / (FULL_SCALE / np.sqrt(2))))
+
+
+def average_power(time, power, start, stop):
+    """Mean of an instantaneous power over [start, stop], integrated on the simulator's own time points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("averaging window outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, power)
+    return float(np.trapezoid(values, grid) / (stop - start))

@@ -1,0 +1,81 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import measure, modulator, ntf
+
+SPEC = importlib.util.spec_from_file_location("loop", pathlib.Path(__file__).parent.parent / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+VDD = 1.2
+DESIGN = ntf.synthesise()
+
+
+def synthetic_run(kick=0.3):
+    """A record built from the difference-equation loop, held between sampling instants,
+    with a large transition inside phi2 that sampling at the end of phi1 must not see."""
+    design = DESIGN
+    starts = (1 + np.arange(loop.CYCLES)) * loop.PERIOD
+    u = 0.45 * np.sin(2 * np.pi * 5e3 * (starts + loop.SAMPLE_INPUT))
+    run = modulator.simulate(u, design["ratios_ideal_ota"])
+    step = 0.17
+    time, columns = [0.0], {name: [0.0] for name in ("outp", "outn", "sump", "sumn", "thp", "thn",
+                                                     "inp", "inn", "dout0", "dout1", "dout2",
+                                                     "p_vdd", "p_vrefp", "p_vrefn", "p_vcm")}
+    for n, start in enumerate(starts):
+        count = run["count"][n]
+        w_next = run["w"][n + 1] if n + 1 < len(run["w"]) else run["w"][n]
+        for offset in (0.0, 700e-9, 770e-9, 1000e-9, 1001e-9, 1100e-9):
+            time.append(start + offset)
+            if offset < 800e-9:
+                w = run["w"][n]
+            else:
+                w = w_next + (kick if offset < 1050e-9 else 0.0)
+            values = {"outp": 0.6 + w / 2, "outn": 0.6 - w / 2,
+                      "sump": 0.6 + step / 0.6 * run["y"][n] / 2, "sumn": 0.6 - step / 0.6 * run["y"][n] / 2,
+                      "thp": 0.6 + step / 2, "thn": 0.6 - step / 2,
+                      "inp": 0.6 + u[n] / 2, "inn": 0.6 - u[n] / 2,
+                      "dout0": VDD * (count >= 1), "dout1": VDD * (count >= 2), "dout2": VDD * (count >= 3),
+                      "p_vdd": 50e-6, "p_vrefp": 2e-6, "p_vrefn": -1e-6, "p_vcm": 0.0}
+            for name in columns:
+                columns[name].append(values[name])
+    time.append(starts[-1] + loop.PERIOD + 10e-9)
+    for name in columns:
+        columns[name].append(columns[name][-1])
+    waves = {name: np.array(values) for name, values in columns.items()}
+    waves["time"] = np.array(time)
+    return waves, run, u
+
+
+def test_figures_of_a_known_record():
+    waves, run, u = synthetic_run()
+    result = loop.figures(waves, VDD)
+    assert result["ota_peak_v"] == pytest.approx(np.max(np.abs(run["w"][1:] + 0.3)), rel=1e-6)
+    assert result["overload_ratio"] == pytest.approx(np.max(np.abs(run["y"])) / 1.2, rel=1e-6)
+    assert result["shaped_error_dbfs"] == pytest.approx(measure.shaped_error_dbfs(run["v"], u), abs=1e-9)
+    assert result["shaped_error_dbfs"] < -70
+    assert result["power_uw"] == pytest.approx(52.0, rel=1e-6)
+    assert result["ota_end_phi1_rms_v"] == pytest.approx(np.sqrt(np.mean(run["w"] ** 2)), rel=1e-6)
+
+
+def test_swapped_output_code_is_caught():
+    waves, _, _ = synthetic_run()
+    waves["dout0"], waves["dout2"] = waves["dout2"].copy(), waves["dout0"].copy()
+    with pytest.raises(ValueError):
+        loop.figures(waves, VDD)
+
+
+def test_inverted_input_shows_no_shaping():
+    waves, _, _ = synthetic_run()
+    waves["inp"], waves["inn"] = waves["inn"].copy(), waves["inp"].copy()
+    assert loop.figures(waves, VDD)["shaped_error_dbfs"] > -20
+
+
+def test_short_record_fails():
+    waves, _, _ = synthetic_run()
+    cut = waves["time"] < 100e-6
+    with pytest.raises(ValueError):
+        loop.figures({name: values[cut] for name, values in waves.items()}, VDD)

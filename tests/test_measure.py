@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from model import measure
+
+VDD = 1.2
+
+
+def write(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_waveforms(tmp_path):
+    waves = measure.read_waveforms(write(tmp_path, " time a b\n 0 1 2\n 1e-9 3 -4\n"))
+    assert waves["b"].tolist() == [2.0, -4.0]
+    assert waves["time"][1] == 1e-9
+
+
+@pytest.mark.parametrize("text", ["", "a b\n0 1\n1 2\n", "time a\n0 1\n1\n", "time a\n0 x\n1 2\n",
+                                  "time a\n0 1\n", "time a\n1 1\n0 2\n", "time a\n0 nan\n1 2\n"])
+def test_garbled_waveforms_fail(tmp_path, text):
+    with pytest.raises(ValueError):
+        measure.read_waveforms(write(tmp_path, text))
+
+
+def test_missing_waveforms_fail(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_waveforms(tmp_path / "none.txt")
+
+
+def test_sample_interpolates_and_refuses_outside():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.sample(time, np.array([0.0, 10.0, 0.0]), [0.5, 1.5]).tolist() == [5.0, 5.0]
+    with pytest.raises(ValueError):
+        measure.sample(time, time, [2.5])
+
+
+def test_peak_counts_both_signs_and_start():
+    time = np.linspace(0, 1, 101)
+    values = np.zeros(101)
+    values[10] = 0.9
+    values[60] = -0.3
+    values[80] = 0.2
+    assert measure.peak_magnitude(time, values, 0.0) == pytest.approx(0.9)
+    assert measure.peak_magnitude(time, values, 0.5) == pytest.approx(0.3)
+    assert measure.peak_magnitude(time, -values, 0.5) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("samples", [[0.1, -0.34], [-0.34, 0.1]])
+def test_overload_ratio_either_order(samples):
+    assert measure.overload_ratio(samples, 0.17) == pytest.approx(1.0)
+
+
+def test_overload_ratio_refuses_bad_step():
+    with pytest.raises(ValueError):
+        measure.overload_ratio([0.1], 0.0)
+    with pytest.raises(ValueError):
+        measure.overload_ratio([], 0.17)
+
+
+def test_dac_levels():
+    bits = np.array([[0, VDD, VDD, VDD], [0, 0, VDD, VDD], [0, 0, 0, VDD]])
+    assert measure.dac_levels(bits, VDD) == pytest.approx([-0.9, -0.3, 0.3, 0.9])
+
+
+def test_dac_levels_refuse_bubbles_and_midrail():
+    with pytest.raises(ValueError):
+        measure.dac_levels(np.array([[0.0], [VDD], [0.0]]), VDD)
+    with pytest.raises(ValueError):
+        measure.dac_levels(np.array([[0.6], [0.0], [0.0]]), VDD)
+    with pytest.raises(ValueError):
+        measure.dac_levels(np.array([[0.0], [0.0]]), VDD)
+
+
+def test_sinc_filter_passes_dc_and_rejects_nyquist():
+    assert measure.sinc_filter(np.full(200, 0.25)) == pytest.approx(np.full(200 - 93, 0.25))
+    alternating = np.where(np.arange(200) % 2 == 0, 1.0, -1.0)
+    assert np.max(np.abs(measure.sinc_filter(alternating))) < 1e-3
+
+
+def test_shaped_error_known_offset():
+    # A DC error of 0.09 V is 0.1 of full scale, -20 dB against 0.9 V, so 3 dB above against the sine rms.
+    u = np.zeros(256)
+    assert measure.shaped_error_dbfs(u + 0.09, u) == pytest.approx(-20 + 20 * np.log10(np.sqrt(2)), abs=1e-6)
+    assert measure.shaped_error_dbfs(u + 0.18, u) - measure.shaped_error_dbfs(u + 0.09, u) == pytest.approx(6.02, abs=0.01)
+
+
+def test_shaped_error_sign_of_difference():
+    u = np.linspace(-0.4, 0.4, 256)
+    assert measure.shaped_error_dbfs(u, u) < -200
+    assert measure.shaped_error_dbfs(-u, u) > -10
+
+
+def test_shaped_error_refuses_short_or_unequal():
+    with pytest.raises(ValueError):
+        measure.shaped_error_dbfs(np.zeros(50), np.zeros(50))
+    with pytest.raises(ValueError):
+        measure.shaped_error_dbfs(np.zeros(256), np.zeros(255))
+
+
+def test_average_power_catches_narrow_pulses():
+    # 1 mW for 2 ns in every 1000 ns is 2 uW on average; a coarse grid would miss it.
+    time = [0.0]
+    power = [0.0]
+    for start in np.arange(0, 10e-6, 1e-6):
+        time += [start + 500e-9, start + 500.1e-9, start + 502e-9, start + 502.1e-9]
+        power += [0.0, 1e-3, 1e-3, 0.0]
+    time.append(10e-6)
+    power.append(0.0)
+    value = measure.average_power(np.array(time), np.array(power), 0.0, 10e-6)
+    assert value == pytest.approx(2.0e-6, rel=0.06)
+
+
+def test_average_power_window_must_fit():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        measure.average_power(time, time, 0.5, 1.5)
