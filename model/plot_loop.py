@@ -1,0 +1,44 @@
+"""Plot of the OTA output and the output code of a loop run, from its written waveforms."""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model import measure  # noqa: E402
+
+PERIOD = 1562.5e-9
+CYCLES = 256
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m model.plot_loop WAVES.txt OUT.png")
+    waves = measure.read_waveforms(argv[1])
+    time = waves["time"]
+    starts = (1 + np.arange(CYCLES)) * PERIOD
+    vdd = float(np.max(waves["dout0"]))
+    bits = [measure.sample(time, waves[f"dout{k}"], starts + 785e-9) for k in range(3)]
+    code = measure.dac_levels(bits, vdd)
+    u = measure.sample(time, waves["inp"] - waves["inn"], starts + 759e-9)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    top.plot(time * 1e6, waves["outp"] - waves["outn"], linewidth=0.6)
+    top.axhline(0.35, color="red", linewidth=0.6, linestyle="--")
+    top.axhline(-0.35, color="red", linewidth=0.6, linestyle="--")
+    top.set_ylabel("OTA output (V diff)")
+    bottom.step(starts * 1e6, code, where="post", linewidth=0.6, label="output code")
+    bottom.plot(starts * 1e6, u, linewidth=0.8, label="input")
+    bottom.set_ylabel("V diff")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(argv[2], dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
