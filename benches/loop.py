@@ -42,7 +42,7 @@ def write_deck(folder, vdd):
     stop = (CYCLES + 1) * PERIOD + 50e-9
     deck = (ROOT / "benches" / "loop.sp").read_text()
     for token, value in {"@HEADER@": environment("SIGNOFF_HEADER"), "@NETLIST@": environment("SIGNOFF_NETLIST"),
-                         "@ROOT@": str(ROOT), "@VDD@": f"{vdd:g}", "@TSTOP@": f"{stop:.4e}"}.items():
+                         "@ROOT@": str(ROOT), "@VDD@": f"{vdd:g}", "@HALF@": f"{vdd / 2:g}", "@TSTOP@": f"{stop:.4e}"}.items():
         deck = deck.replace(token, value)
     path = folder / "loop.sp"
     path.write_text(deck)

@@ -47,14 +47,26 @@ rpad atest 0 10meg
 
 * DWA LOGIC, Icarus through d_cosim
 vdwaen dwa_en 0 {vdd}
+* One threshold at mid-supply: a band between in_low and in_high reads as X, and a clock
+* that passes through X gives Verilog two rising edges.
 abits [dwa_clk rst_n dwa_en even dout2 dout1 dout0] [d_clk d_rst d_en d_even d_t2 d_t1 d_t0] tobits
-.model tobits adc_bridge(in_low=0.5 in_high=0.6)
+.model tobits adc_bridge(in_low=@HALF@ in_high=@HALF@)
 adwa [d_clk d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
 .model dwa d_cosim simulation="ivlng" sim_args=["dwa.vvp"]
 alevels [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [first seld2 seld1 seld0 sel2 sel1 sel0] tolevels
 .model tolevels dac_bridge(out_low=0 out_high=@VDD@ t_rise=1n t_fall=1n)
 
-.tran 1n @TSTOP@ 0 10n
+* The run starts from these node voltages rather than an operating point, because
+* the idle capacitor plates and the CMFB node have no DC path. The reset cycle that
+* follows settles every other node.
+.ic v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xdut.gp)=0.6 v(xdut.gn)=0.6 v(vcm)=0.6
++ v(vrefp)=1.05 v(vrefn)=0.15 v(inp)=0.6 v(inn)=0.6
+
+* XSPICE bridges cut trtol to 1 for the whole circuit unless told otherwise. At trtol 7
+* the comparators regenerate inside one time step and decide at random; gear stops with
+* 'timestep too small' at a latch edge. Trapezoidal at trtol 2 resolves every decision.
+.option xtrtol=2 reltol=1e-3 method=trap
+.tran 1n @TSTOP@ 0 50n uic
 
 .control
 set wr_singlescale

@@ -1,0 +1,54 @@
+.subckt comparator sp sn rp rn latch q qb vdd vss
+
+* TAILS
+* Each pair has its own tail, so a common-mode difference between the summing node and the
+* taps no longer steers current from one pair to the other. With one shared tail, 15 mV of
+* difference scaled the threshold by 14 %, with two by 3.6 %.
+* Weak tails keep the input pairs near weak inversion while da and db fall, so their gain
+* hides the latch offset. With a 2 um tail the offset sigma at ff_hot was 8.7 mV.
+xtails tails latch vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; resolves in 3.4 ns at ss_cold
+xtailr tailr latch vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* INPUT PAIRS
+* sp and rn share drain da, sn and rp share db, so q rises when sp-sn > rp-rn. The two
+* pairs must stay the same size, because their gm ratio scales every threshold.
+xs1 da sp tails vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; 4.8 um2, 3.6 mV sigma from both pairs
+xr1 da rn tailr vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xs2 db sn tails vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xr2 db rp tailr vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* REGENERATIVE LATCH
+xn1 oa ob da vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; 2.5 mV sigma referred to the input
+xn2 ob oa db vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp1 oa ob vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; acts once the NMOS pair has split, about 1 mV sigma
+xp2 ob oa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET
+* The tails are pulled to vdd as well. Left floating, a tail creeps up for hundreds of ns after
+* the latch falls, and the input gates hand their charge to the summing node after p2e has
+* released it (20 mV of common mode at ss_cold).
+xrts tails latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small, has 30 ns before p2e opens
+xrtr tailr latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrc da latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrd db latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xra oa latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrb ob latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT BUFFERS
+* An SR latch hung directly on oa and ob loads them according to its stored state, which
+* moved the threshold by more than 2 mV. The inverters load both sides alike.
+xia ia oa vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; minimum, drives one NOR input
+xian ia oa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xib ib ob vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xibn ib ob vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* SR LATCH
+xq1p qm ib vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; minimum, loads of a few gates
+xq2p q qb qm vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xq1n q ib vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xq2n q qb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xb1p bm ia vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb2p qb q bm vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb1n qb ia vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xb2n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+.ends comparator

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each failure met while the blocks and benches were brought up, with its cause and
+the fix that was kept.
+
+OTA
+---
+
+- **DC state latched with the outputs near 0 V.** The CMFB acted on the first-stage
+  loads through a replica, and the summing-node common mode, the tail and a
+  high-impedance first-stage common mode formed a positive loop above unity gain.
+  The first-stage common mode was made low impedance (a diode for common mode through
+  a sense node), the CMFB was moved to the output sinks alone and the tail made
+  composite.
+- **Gain 67 to 68 dB.** A plain sg13_lv NMOS has an intrinsic gain of only 30 to 60.
+  The input pair, tail and output sinks became composite devices (a long bottom device
+  under a wide top one), giving 71 to 77 dB.
+- **Input flicker noise 26 uV rms.** It came from 10 um2 PMOS loads. The loads grew to
+  160 um2 and the input bottom devices with them.
+- **Phase-1 margin 62 degrees at ss_cold.** The on-resistance of a small transmission
+  gate cut the phase-1 compensation capacitor out near crossover. The gates were widened
+  to 10 and 20 um (67.6 degrees).
+- **Output common mode 31 mV low.** The switched-capacitor CMFB has unity gain, so any
+  sink-to-driver mismatch shows directly. The sinks were resized to 8 units (6 mV).
+- **No DC solution at ss_cold.** The triode PMOS sense resistors turn off when the
+  first-stage output falls below the threshold, which could also lock start-up. Long
+  NMOS triode devices were added in parallel.
+- **Power 44.7 uW.** The second stage was trimmed to 9 uA per side (about 37 uW).
+- **CMFB output switch off at ss_cold.** A lone NMOS barely conducts with the output at
+  0.78 V. It became a transmission gate.
+
+OTA benches
+-----------
+
+- **Bench latched at DC.** Tying the summing nodes to the outputs let the solver find
+  inputs and outputs both near 0 V. The summing nodes are anchored at vcm +- vdiff/2.
+- **False DC solution in phase 2.** The CMFB node settled at -1.4 V and the ideal anchor
+  supplied 61 mA through an off switch. Every anchor has 1 Mohm in series.
+- **Phase-2 DC solution failed.** The disconnected Miller plates float. A bench-side
+  inductor anchor holds them in phase 2 only.
+- **A failed analysis printed a passing margin.** The margin was initialised to 1000.
+  Margins now start at 0 and need a valid crossing and DC point.
+
+Switches, clock buffer and capacitor bank
+-----------------------------------------
+
+- **Complement skew of 143 ps at tt and 244 ps at ss_cold.** A 0.5/1 um re-buffer drove
+  the 4/8 um driver. It was upsized to 2/4 um (51 ps), and after the gated phases became
+  NAND2 outputs the true-phase inverter was widened to 3/6 um (78 ps at tt, 123 ps at
+  ss_cold).
+- **Unit capacitor sized with the wrong perimeter term** (0.08 s instead of 0.16 s for a
+  square). It was caught by recomputing the capacitance before any netlist was written.
+- **Charge-check bench did not converge.** Its integrator had 1 pF with 1e15 ohm across
+  it. It now uses 100 pF with 1 Gohm, which droops by less than 0.1 fC per window.
+
+Whole loop
+----------
+
+- **No operating point for the whole modulator.** The idle capacitor plates and the CMFB
+  node have no DC path, and ngspice ended in NaN. The loop deck starts the transient from
+  initial conditions on the references, inputs and OTA terminals (``uic``), and the reset
+  cycle settles the rest.
+- **256-cycle run estimated at over an hour.** The XSPICE bridges of the DWA cut trtol to
+  1 for the whole circuit, giving about 900 time points a cycle. The deck sets
+  ``xtrtol=7`` and reltol 1e-3, and the count fell to about 220 a cycle.

@@ -1,0 +1,71 @@
+# Whasel
+
+Whasel is a second-order, 2-bit switched-capacitor delta-sigma modulator on IHP SG13G2
+for wearable biopotential and audio sensing. It samples at 640 kHz and shapes its
+quantization noise out of a 10 kHz band (OSR 32), for 66 dB peak SNDR from 1.08 to
+1.32 V and -20 to 85 C. The whole loop filter is one fully differential OTA in a
+single-OTA resonator, which puts the NTF zero pair inside the band at 5.78 kHz instead
+of at DC. A unity-STF feedforward path and a capacitive summer drive a three-comparator
+flash quantizer, and a three-element capacitive DAC with data-weighted averaging closes
+the loop.
+
+```
+             +--------------------------- u (feedforward, unity STF) ------------------+
+             |                                                                         v
+ inp/inn --->+--> resonator: w = b' H(z) (u - v) --- w (OTA out) ---> summer: y = u + w/b'
+             |    one OTA, CI, Cf1, Cf2A/B, Cs1, Cs2A/B                                 |
+             |            ^                                              3 StrongARM + rppd ladder
+             |            | 3-element DAC on Cs1, Cs2A, Cs2B                            |
+             |            +---- sel, sel_d, first <---- DWA (SystemVerilog) <---- dout[2:0]
+             +--> test mux (OTA outputs to atest)
+```
+
+NTF(z) = (1 - 2 cos(alpha) z^-1 + z^-2) / (1 - 0.501 z^-1 + 0.251 z^-2), with alpha =
+0.0568 rad, from the l1-norm optimisation in `model/ntf.py`. The capacitor ratios of
+the resonator come from that script.
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked *schematic* come from ngspice on the kit's devices with estimated wire
+loads. No block is drawn yet, so nothing here is extracted, and the behavioural model
+that the SNDR row needs is not built yet. Rows not met, and parts not built, are listed
+in `signoff/pending`, which CI prints.
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 (with
+XSPICE and d_cosim), Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: only a
+run that ends in `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
+failure is on the pending list.
+
+On a fresh machine:
+
+```
+make setup test     # Python packages, then the unit tests
+make signoff        # every bench at every corner, held to the specification
+```
+
+`bash .ci/run` does both and then runs `signoff run` on each configuration in
+`signoff/`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make loop` | 256-cycle loop on transistors at tt, its figures and `doc/loop_tt.png` |
+| `make ntf` | NTF synthesis: alpha, poles, loop filter taps, capacitor ratios |
+| `make dwa` | the DWA's self-checking Icarus testbench |
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `whasel.spice` is the analog top |
+| `rtl/dwa.sv` | data-weighted averaging, three pointers and the first-transfer flag |
+| `benches/` | ngspice decks, the loop and logic command benches, the DWA testbench |
+| `model/` | NTF synthesis, difference-equation loop, measurements, plots |
+| `flow/dwa/` | stock OpenROAD flow set-up and timing script for the DWA |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurements and the NTF; planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, plots |
