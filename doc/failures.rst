@@ -54,6 +54,29 @@ Switches, clock buffer and capacitor bank
 - **Charge-check bench did not converge.** Its integrator had 1 pF with 1e15 ohm across
   it. It now uses 100 pF with 1 Gohm, which droops by less than 0.1 fC per window.
 
+Comparator, summer and ladder
+-----------------------------
+
+- **A NAND SR latch hung directly on the StrongARM outputs decided wrong at +2 mV.** Its
+  load depended on the stored state. Inverters now isolate the outputs and a NOR SR latch
+  follows them.
+- **Offset sigma 10.6 mV.** It was dominated by minimum-length latch NMOS. Latch NMOS of
+  2/0.5 um and input devices of 3/1.6 um brought it to about 5 mV.
+- **The outer comparators did not flip 57 mV past their tap.** The summing node sits
+  behind the tracking switches and sagged by half the signal when the comparators drew
+  their kickback charge, while the decoupled taps sagged 11 %. Each summer bottom plate
+  got a 1 pF reservoir, and the tap capacitors were sized to compress the same way.
+- **A floating tail crept up after p2e released the summing node**, a 21 mV common-mode
+  shift and a -19 mV threshold error at ss_cold. The tail is precharged to vdd and the
+  p2e switch is 2 um wide.
+- **One shared tail steered current between the two pairs** when their common modes
+  differed: 15 mV of difference scaled the threshold by 14 %. Each pair has its own tail
+  (3.6 %).
+- **A strong tail gave too little integration gain** (sigma 8.7 mV at ff_hot). A weak
+  0.5/1 um tail brought it to about 6 mV.
+- **'Timestep too small' at a latch edge** in some mismatch samples of the offset bench.
+  The bench limits the step to 10 ns and the latch net carries its 20 fF wire load.
+
 Whole loop
 ----------
 
@@ -64,3 +87,11 @@ Whole loop
 - **256-cycle run estimated at over an hour.** The XSPICE bridges of the DWA cut trtol to
   1 for the whole circuit, giving about 900 time points a cycle. The deck sets
   ``xtrtol=7`` and reltol 1e-3, and the count fell to about 220 a cycle.
+- **Comparators decided at random in the loop.** At trtol 7 the trapezoidal integrator
+  stepped over the whole regeneration (0.35 ns steps against time constants of tens of
+  ps) and 43 of 256 decisions disagreed with the comparator input. Gear at the same
+  tolerance stopped with 'timestep too small' at a latch edge. The loop deck runs
+  trapezoidal at trtol 2, which resolves the decisions, at about 25 minutes a corner.
+- **The DWA sometimes advanced twice in a cycle.** The bridges read 0.5 to 0.6 V as X, and
+  a clock passing 0 to X to 1 is two rising edges in Verilog, so one Cs2 path took a
+  wrong code and w jumped by 0.19 V. The bridges now have one threshold at vdd/2.
