@@ -6,7 +6,7 @@ module dwa_tb;
     localparam real PERIOD = 1562.5;
     localparam int CYCLES = 4000;
 
-    logic clk = 1'b0, rst_n = 1'b1, en = 1'b1, even = 1'b1;
+    logic clk = 1'b0, clk2 = 1'b0, rst_n = 1'b1, en = 1'b1, even = 1'b1;
     logic [2:0] therm = 3'b000;
     logic [2:0] sel, sel_d;
     logic first;
@@ -82,7 +82,7 @@ module dwa_tb;
         reference_reset();
         #1 rst_n = 1'b0;
         #99;
-        if ($isunknown(sel_d) || $isunknown(first) || first !== 1'b1) unknown_after_reset++;
+        if ($isunknown(sel) || $isunknown(sel_d) || $isunknown(first) || first !== 1'b1) unknown_after_reset++;
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             if (cycle == 1) rst_n = 1'b1;
@@ -101,21 +101,28 @@ module dwa_tb;
             #759;
             clk = 1'b0;
 
-            // comparators decide at 755 ns
+            // comparators decide at 755 ns, phi2 rises at 790 ns
             therm = pick(0, $urandom(seed) % 4);
             seed = seed + 1;
-            #5;
-            check("sel", sel, en ? pick(ref_s1, ones(therm)) : therm);
-            if (ones(sel) != ones(therm)) failures++;
+            #30;
+            clk2 = 1'b1;
+            #1;
+            if (rst_n) begin
+                check("sel", sel, en ? pick(ref_s1, ones(therm)) : therm);
+                if (ones(sel) != ones(therm)) failures++;
+            end
+            #749;
+            clk2 = 1'b0;
 
             // even toggles at 1550 ns, reset is asserted here in mid-run
-            #(PERIOD - 765 - 12.5);
+            #(PERIOD - 1540 - 12.5);
             even = ~even;
             if (cycle == 2500) begin
                 rst_n = 1'b0;
                 #1;
                 reference_reset();
-                if ($isunknown(sel_d) || $isunknown(first) || first !== 1'b1 || sel_d !== 3'b000) unknown_after_reset++;
+                if ($isunknown(sel) || $isunknown(sel_d) || $isunknown(first) || first !== 1'b1 ||
+                    sel_d !== 3'b000 || sel !== 3'b000) unknown_after_reset++;
                 even = 1'b1;
             end
             if (cycle == 2502) rst_n = 1'b1;

@@ -39,7 +39,7 @@ rinn inn_source inn 200
 
 * MODULATOR
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk whasel
++ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_clk2 whasel
 vten test_en 0 0
 vtsel test_sel 0 0
 cpad atest 0 2p
@@ -49,9 +49,9 @@ rpad atest 0 10meg
 vdwaen dwa_en 0 {vdd}
 * One threshold at mid-supply: a band between in_low and in_high reads as X, and a clock
 * that passes through X gives Verilog two rising edges.
-abits [dwa_clk rst_n dwa_en even dout2 dout1 dout0] [d_clk d_rst d_en d_even d_t2 d_t1 d_t0] tobits
+abits [dwa_clk dwa_clk2 rst_n dwa_en even dout2 dout1 dout0] [d_clk d_clk2 d_rst d_en d_even d_t2 d_t1 d_t0] tobits
 .model tobits adc_bridge(in_low=@HALF@ in_high=@HALF@)
-adwa [d_clk d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
+adwa [d_clk d_clk2 d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
 .model dwa d_cosim simulation="ivlng" sim_args=["dwa.vvp"]
 alevels [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [first seld2 seld1 seld0 sel2 sel1 sel0] tolevels
 .model tolevels dac_bridge(out_low=0 out_high=@VDD@ t_rise=1n t_fall=1n)

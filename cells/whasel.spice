@@ -1,7 +1,7 @@
 * Whasel modulator, analog top
 
 .subckt whasel vdd vss inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk
++ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk p2
 
 * CLOCKS
 xclk phi1 phi1e phi2 phi2e latch even rst_n

@@ -39,8 +39,8 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
        80 fF of parasitic on a 150 fF Cu the real step is 157 mV while the ladder says 180.
      - step_mv is the smaller of the signal step through the summer (three comparators
        attached) and the ladder step; Cpar at most 0.15 Cu; ladder within 3 % of g.
-     - ``quantizer`` bench. Not built yet: the planted fault that adds 100 fF to the
-       summing nodes.
+     - ``quantizer`` bench; planted fault ``summer_route_load`` (100 fF more on each
+       summing node) must fail the quantizer_step row.
    * - R4
      - high
      - No defined start: the first Cs2 transfer used a DAC code it never sampled and

@@ -3,18 +3,20 @@
 
 module dwa (
     input  logic       clk,      // phi1, rising edge
+    input  logic       clk2,     // phi2, rising edge
     input  logic       rst_n,
     input  logic       en,
     input  logic       even,     // high in cycles where path A samples
     input  logic [2:0] therm,    // comparator outputs, thermometer code
-    output logic [2:0] sel,      // Cs1 elements to vrefp in this phi2
+    output logic [2:0] sel,      // Cs1 elements to vrefp in this phi2, from its rising edge
     output logic [2:0] sel_d,    // transferring Cs2 path's elements to vrefp
     output logic       first     // transferring Cs2 path goes to vcm
 );
 
     logic [1:0] ptr_s1, ptr_a, ptr_b;
-    logic [1:0] phase;  // 0 in reset, 1 in the first cycle after release, 2 afterwards
-    logic [1:0] count;
+    logic [1:0] phase;     // 0 in reset, 1 in the first cycle after release, 2 afterwards
+    logic [2:0] decision;  // therm taken at phi2
+    logic [1:0] count, count_now;
 
     function automatic logic [2:0] rotate(input logic [1:0] ones, input logic [1:0] ptr);
         logic [2:0] mask;
@@ -32,13 +34,26 @@ module dwa (
         advance = (sum >= 3'd3) ? 2'(sum - 3'd3) : sum[1:0];
     endfunction
 
-    assign count = 2'(therm[0]) + 2'(therm[1]) + 2'(therm[2]);
+    assign count_now = 2'(therm[0]) + 2'(therm[1]) + 2'(therm[2]);
+    assign count = 2'(decision[0]) + 2'(decision[1]) + 2'(decision[2]);
     assign first = (phase != 2'd2);
-    assign sel   = en ? rotate(count, ptr_s1) : therm;
+
+    // DECISION
+    // The three comparators settle within a few ns of each other after the latch edge, so
+    // the code is taken once at phi2, and the DAC never sees the codes in between.
+    always_ff @(posedge clk2 or negedge rst_n) begin
+        if (!rst_n) begin
+            decision <= 3'b000;
+            sel      <= 3'b000;
+        end else begin
+            decision <= therm;
+            sel      <= en ? rotate(count_now, ptr_s1) : therm;
+        end
+    end
 
     // POINTERS
-    // The edge that starts a cycle sees the previous cycle's decision on therm; the
-    // Cs2 path that transfers in this cycle is A when even is low.
+    // The edge that starts a cycle sees the previous cycle's decision; the Cs2 path that
+    // transfers in this cycle is A when even is low.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase  <= 2'd0;
@@ -61,7 +76,7 @@ module dwa (
                     ptr_b <= advance(ptr_b, count);
                 end
             end else begin
-                sel_d <= therm;
+                sel_d <= decision;
             end
         end
     end
