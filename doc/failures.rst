@@ -95,3 +95,9 @@ Whole loop
 - **The DWA sometimes advanced twice in a cycle.** The bridges read 0.5 to 0.6 V as X, and
   a clock passing 0 to X to 1 is two rising edges in Verilog, so one Cs2 path took a
   wrong code and w jumped by 0.19 V. The bridges now have one threshold at vdd/2.
+- **The DAC took a code that the comparators never gave.** The three comparator outputs
+  settle within a fraction of a ns of each other. When two of them reached d_cosim 0.3 ns
+  apart, the combinational sel output stopped on the intermediate code (110 for 111)
+  while Icarus held the right one, so one Cs1 element went to the wrong reference and w
+  jumped by 0.38 V. The DWA now takes the decision on the rising edge of phi2, and every
+  output changes once a cycle, on a clock edge.
