@@ -12,8 +12,9 @@ set_input_delay 765 -clock phi1 [get_ports {therm[*]}]
 # en is a static setting, constrained as if it moved with the decision
 set_input_delay 765 -clock phi1 [get_ports en]
 
-# even and rst_n change at 1550 ns, 12.5 ns before the next phi1 edge
-set_input_delay 1552 -clock phi1 [get_ports {even rst_n}]
+# even and rst_n change at 1550 ns, 760 ns after phi2 rises and 12.5 ns before the next
+# phi1 edge. Timed from phi2, so that the next phi2 edge captures them, not the one before.
+set_input_delay 762 -clock phi2 [get_ports {even rst_n}]
 
 # sel_d and first must reach the switch drivers before phi2, sel within 10 ns of it
 set_output_delay [expr $period - 785] -clock phi1 [get_ports {sel_d[*] first}]
