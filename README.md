@@ -26,12 +26,42 @@ the resonator come from that script.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice on the kit's devices with estimated wire loads (schematic),
+made by `signoff sim signoff/whasel.toml BENCH --corner CORNER`, one bench at one corner.
+Nothing is drawn or extracted yet, and the behavioural model is not built.
 
-Figures marked *schematic* come from ngspice on the kit's devices with estimated wire
-loads. No block is drawn yet, so nothing here is extracted, and the behavioural model
-that the SNDR row needs is not built yet. Rows not met, and parts not built, are listed
-in `signoff/pending`, which CI prints.
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA DC gain (dB) | >= 60 | 75.0 | 73.1 | 71.0 | 75.7 |
+| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 80.1 | 67.4 | 81.9 | 74.3 |
+| OTA common-mode phase margin (deg) | >= 45 | 101.7 | 117.8 | 106.6 | 91.5 |
+| Start-up to output CM within 30 mV (cycles) | <= 32 | 7 | 2 | 5 | 10 |
+| Quantizer step (mV) | >= 160 | 170.8 | 170.8 | 170.7 | 170.7 |
+| Comparator offset, 3 sigma of 30 samples (mV) | <= 40 | | 15.3 | | |
+| Loop in-band shaped error (dBFS) | <= -50 | -71.7 | no figure | -70.3 | -76.2 |
+| Loop raw OTA output peak (V diff) | <= 0.35 | 0.278 | no figure | 0.308 | 0.294 |
+| Loop overload ratio | <= 1 | 0.777 | no figure | 0.781 | 0.778 |
+| Power at 1.2 V (uW) | <= 80 (stretch 45) | 45.9 | | | |
+| DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | |
+| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 7.25, 0.117; 0 | | | |
+
+At ss_cold the 256-cycle run stops in ngspice with 'timestep too small' at the latch edge
+of cycle 158, after converting normally up to there, so the loop rows print no figure at
+that corner. The power figure counts vdd, the references and ibias; the DWA runs as RTL
+through d_cosim and its logic power is not included. The DWA slacks come from the stock
+OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
+5 % derate.
+
+![OTA output and output code, 256 cycles at tt](doc/loop_tt.png)
+
+The plot is made by `make loop` (`model/plot_loop.py`) from the tt run above: the raw
+differential OTA output against the 0.35 V limit, and the DAC level of each decision
+against the -6 dBFS, 5 kHz input.
+
+The 256-cycle loop takes 25 to 34 minutes of CPU at each corner (tt 33.6 minutes), over
+the 15 minutes that the plan allowed, and is listed as open.
+
+Rows not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
