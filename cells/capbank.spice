@@ -4,7 +4,12 @@
 
 * Every capacitor is built from one unit, a 14.425 um square of 314.4 fF that is one Cs2
 * element. CI, Cf1 and Cf2 are nine units plus a 164.4 fF trim square, and CI and Cf2 add
-* Calpha (5.1 fF), so that Cf1/CI = 0.9983 is set by one small device.
+* the Calpha square, so that Cf1/CI is set by one small device.
+
+* Calpha is 0.00263 CI, which places the zero for the median OTA gain of 74 dB. The kit's
+* cap_cmim is 1.5 fF/um2 of area plus 40 aF/um of edge, so the 2.185 um square gives
+* 7.51 fF. The drawn Calpha square also brings 0.42 fF of strap and lane capacitance that
+* Cf1 lacks, so the extracted Calpha/CI is 0.00263 while this schematic alone gives 0.00250.
 
 * INTEGRATING CAPACITOR, P SIDE
 xcip0 gp outp cap_cmim w=14.425u l=14.425u
@@ -17,7 +22,7 @@ xcip6 gp outp cap_cmim w=14.425u l=14.425u
 xcip7 gp outp cap_cmim w=14.425u l=14.425u
 xcip8 gp outp cap_cmim w=14.425u l=14.425u
 xciptrim gp outp cap_cmim w=10.415u l=10.415u
-xcipalpha gp outp cap_cmim w=1.79u l=1.79u $ Calpha
+xcipalpha gp outp cap_cmim w=2.185u l=2.185u $ Calpha
 
 * FEEDBACK CAPACITOR CF1, P SIDE
 xcf1p0 t1p bf1p cap_cmim w=14.425u l=14.425u
@@ -42,7 +47,7 @@ xcf2ap6 tap bf2ap cap_cmim w=14.425u l=14.425u
 xcf2ap7 tap bf2ap cap_cmim w=14.425u l=14.425u
 xcf2ap8 tap bf2ap cap_cmim w=14.425u l=14.425u
 xcf2aptrim tap bf2ap cap_cmim w=10.415u l=10.415u
-xcf2apalpha tap bf2ap cap_cmim w=1.79u l=1.79u
+xcf2apalpha tap bf2ap cap_cmim w=2.185u l=2.185u
 
 * DELAY CAPACITOR CF2B, P SIDE
 xcf2bp0 tbp bf2bp cap_cmim w=14.425u l=14.425u
@@ -55,7 +60,7 @@ xcf2bp6 tbp bf2bp cap_cmim w=14.425u l=14.425u
 xcf2bp7 tbp bf2bp cap_cmim w=14.425u l=14.425u
 xcf2bp8 tbp bf2bp cap_cmim w=14.425u l=14.425u
 xcf2bptrim tbp bf2bp cap_cmim w=10.415u l=10.415u
-xcf2bpalpha tbp bf2bp cap_cmim w=1.79u l=1.79u
+xcf2bpalpha tbp bf2bp cap_cmim w=2.185u l=2.185u
 
 * INPUT AND DAC CAPACITORS, P SIDE
 xcs1p00 t1p bs1p0 cap_cmim w=14.425u l=14.425u
@@ -82,7 +87,7 @@ xcin6 gn outn cap_cmim w=14.425u l=14.425u
 xcin7 gn outn cap_cmim w=14.425u l=14.425u
 xcin8 gn outn cap_cmim w=14.425u l=14.425u
 xcintrim gn outn cap_cmim w=10.415u l=10.415u
-xcinalpha gn outn cap_cmim w=1.79u l=1.79u $ Calpha
+xcinalpha gn outn cap_cmim w=2.185u l=2.185u $ Calpha
 
 * FEEDBACK CAPACITOR CF1, N SIDE
 xcf1n0 t1n bf1n cap_cmim w=14.425u l=14.425u
@@ -107,7 +112,7 @@ xcf2an6 tan bf2an cap_cmim w=14.425u l=14.425u
 xcf2an7 tan bf2an cap_cmim w=14.425u l=14.425u
 xcf2an8 tan bf2an cap_cmim w=14.425u l=14.425u
 xcf2antrim tan bf2an cap_cmim w=10.415u l=10.415u
-xcf2analpha tan bf2an cap_cmim w=1.79u l=1.79u
+xcf2analpha tan bf2an cap_cmim w=2.185u l=2.185u
 
 * DELAY CAPACITOR CF2B, N SIDE
 xcf2bn0 tbn bf2bn cap_cmim w=14.425u l=14.425u
@@ -120,7 +125,7 @@ xcf2bn6 tbn bf2bn cap_cmim w=14.425u l=14.425u
 xcf2bn7 tbn bf2bn cap_cmim w=14.425u l=14.425u
 xcf2bn8 tbn bf2bn cap_cmim w=14.425u l=14.425u
 xcf2bntrim tbn bf2bn cap_cmim w=10.415u l=10.415u
-xcf2bnalpha tbn bf2bn cap_cmim w=1.79u l=1.79u
+xcf2bnalpha tbn bf2bn cap_cmim w=2.185u l=2.185u
 
 * INPUT AND DAC CAPACITORS, N SIDE
 xcs1n00 t1n bs1n0 cap_cmim w=14.425u l=14.425u
@@ -136,41 +141,4 @@ xcs2bn0 tbn bs2bn0 cap_cmim w=14.425u l=14.425u
 xcs2bn1 tbn bs2bn1 cap_cmim w=14.425u l=14.425u
 xcs2bn2 tbn bs2bn2 cap_cmim w=14.425u l=14.425u
 
-* WIRE LOADS
-* Bottom plates carry 7 % of their capacitor and top plates 2 %, as routing and switch
-* junctions. The kit's cap_cmim model has no plate parasitics of its own.
-xpgp gp vss cparasitic c=60f
-xpoutp outp vss cparasitic c=210f
-xpt1p t1p vss cparasitic c=100f
-xptap tap vss cparasitic c=80f
-xptbp tbp vss cparasitic c=80f
-xpbf1p bf1p vss cparasitic c=210f
-xpbf2ap bf2ap vss cparasitic c=210f
-xpbf2bp bf2bp vss cparasitic c=210f
-xpbs1p0 bs1p0 vss cparasitic c=44f
-xpbs1p1 bs1p1 vss cparasitic c=44f
-xpbs1p2 bs1p2 vss cparasitic c=44f
-xpbs2ap0 bs2ap0 vss cparasitic c=22f
-xpbs2ap1 bs2ap1 vss cparasitic c=22f
-xpbs2ap2 bs2ap2 vss cparasitic c=22f
-xpbs2bp0 bs2bp0 vss cparasitic c=22f
-xpbs2bp1 bs2bp1 vss cparasitic c=22f
-xpbs2bp2 bs2bp2 vss cparasitic c=22f
-xpgn gn vss cparasitic c=60f
-xpoutn outn vss cparasitic c=210f
-xpt1n t1n vss cparasitic c=100f
-xptan tan vss cparasitic c=80f
-xptbn tbn vss cparasitic c=80f
-xpbf1n bf1n vss cparasitic c=210f
-xpbf2an bf2an vss cparasitic c=210f
-xpbf2bn bf2bn vss cparasitic c=210f
-xpbs1n0 bs1n0 vss cparasitic c=44f
-xpbs1n1 bs1n1 vss cparasitic c=44f
-xpbs1n2 bs1n2 vss cparasitic c=44f
-xpbs2an0 bs2an0 vss cparasitic c=22f
-xpbs2an1 bs2an1 vss cparasitic c=22f
-xpbs2an2 bs2an2 vss cparasitic c=22f
-xpbs2bn0 bs2bn0 vss cparasitic c=22f
-xpbs2bn1 bs2bn1 vss cparasitic c=22f
-xpbs2bn2 bs2bn2 vss cparasitic c=22f
 .ends capbank
