@@ -12,21 +12,23 @@ xm0b tm ibias vss vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.7u pd=10.7u ;
 * INPUT PAIR
 * Composite for gain; the 160 um2 bottom device sets the flicker noise (about 7 uV rms,
 * 10 Hz to 10 kHz, input referred) and keeps gm/Id near 20 for the bandwidth.
-xm1at xa inp sa vss sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u ; cascoding top
-xm1ab sa inp tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; flicker, gm
-xm1bt xb inn sb vss sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u ; cascoding top
-xm1bb sb inn tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; flicker, gm
+* The pair and the first-stage loads are drawn as two equal parts each in common
+* centroid, so each has four source edge strips, which set its as and ps.
+xm1at xa inp sa vss sg13_lv_nmos w=80u l=2u ng=8 as=21.2p ad=15.2p ps=124.2u pd=83u ; cascoding top
+xm1ab sa inp tail vss sg13_lv_nmos w=40u l=4u ng=4 as=13.6p ad=7.6p ps=82.7u pd=41.5u ; flicker, gm
+xm1bt xb inn sb vss sg13_lv_nmos w=80u l=2u ng=8 as=21.2p ad=15.2p ps=124.2u pd=83u ; cascoding top
+xm1bb sb inn tail vss sg13_lv_nmos w=40u l=4u ng=4 as=13.6p ad=7.6p ps=82.7u pd=41.5u ; flicker, gm
 
 * FIRST STAGE LOAD AND COMMON MODE
 * The loads are diode connected for common mode through cmx and are current sources for
 * the differential signal. A low common-mode impedance at xa/xb keeps the path from the
 * summing-node common mode through the tail to the outputs below unity loop gain.
-xm3a xa cmx vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; 160 um2 for flicker
-xm3b xb cmx vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; 160 um2 for flicker
-xmra xa vss cmx vdd sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; sense, MOhm in triode
-xmrb xb vss cmx vdd sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; sense, MOhm in triode
-xmna xa vdd cmx vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; conducts when xa is low
-xmnb xb vdd cmx vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; conducts when xb is low
+xm3a xa cmx vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=7.6p ps=82.7u pd=41.5u ; 160 um2 for flicker
+xm3b xb cmx vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=7.6p ps=82.7u pd=41.5u ; 160 um2 for flicker
+xmra xa vss cmx vdd sg13_lv_pmos w=0.15u l=25u as=0.1p ad=0.1p ps=1.34u pd=1.34u ; sense, MOhm in triode
+xmrb xb vss cmx vdd sg13_lv_pmos w=0.15u l=25u as=0.1p ad=0.1p ps=1.34u pd=1.34u ; sense, MOhm in triode
+xmna xa vdd cmx vss sg13_lv_nmos w=0.15u l=40u as=0.1p ad=0.1p ps=1.34u pd=1.34u ; conducts when xa is low
+xmnb xb vdd cmx vss sg13_lv_nmos w=0.15u l=40u as=0.1p ad=0.1p ps=1.34u pd=1.34u ; conducts when xb is low
 xcma cmx xa cap_cmim w=14.14u l=14.14u ; 0.3 pF, fast common-mode path to the load gates
 xcmb cmx xb cap_cmim w=14.14u l=14.14u ; 0.3 pF
 
@@ -77,12 +79,4 @@ xs3b bb phi2 vcm vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.
 xs4a ta phi2 ibias vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs4b tb phi2 ibias vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* WIRE LOADS
-xpo1 outp vss cparasitic c=107f ; routing and bottom plates of Cc, Ccx, C1
-xpo2 outn vss cparasitic c=107f
-xpx1 xa vss cparasitic c=5f
-xpx2 xb vss cparasitic c=5f
-xpc ctrl vss cparasitic c=5f
-xpb1 ba vss cparasitic c=2.3f
-xpb2 bb vss cparasitic c=2.3f
 .ends ota
