@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/whasel.toml
 LOOP_RUN := build/signoff/whasel.sim.loop/spec/loop/tt
 
-.PHONY: setup test ntf loop dwa signoff clean
+.PHONY: setup test ntf loop dwa layout layout-png signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,7 +22,16 @@ loop:
 dwa:
 	$(PYTHON) benches/dwa.py
 
-signoff:
+# GDS of the drawn core into build/gds, and the layout plots in doc/
+layout:
+	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds
+	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png
+	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds doc/capbank_layout.png
+
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:

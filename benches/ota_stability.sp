@@ -1,47 +1,67 @@
 OTA differential and common-mode loop gain in both clock phases, test mux off and on
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/ota_load.spice
 
-* One resonator copy per configuration: ph = 1 holds (Cf1, Cf2 and Cw sample the outputs),
-* ph = 2 transfers (Cs1, Cs2, Cf1 and Cf2 load the summing nodes); mux = 1 routes outp to
-* the pad. Each copy has its own reference resistors, so the copies do not couple.
-.subckt stbcfg vdd vcmref ph=1 mux=0
-rcm vcmref vcm 200
-ibias 0 ibias dc 1u
-vp1 p1s 0 {vdd*(2-ph)}
-vp1b p1bs 0 {vdd*(ph-1)}
-vp2 p2s 0 {vdd*(ph-1)}
-vp2b p2bs 0 {vdd*(2-ph)}
-rp1 p1s p1 200
-rp1b p1bs p1b 200
-rp2 p2s p2 200
-rp2b p2bs p2b 200
-xdut inp inn outp outn vcm ibias p1 p1b p2 p2b vdd 0 ota
+* One copy of the modulator per configuration, at static phases: ph = 1 holds (Cf1, Cf2
+* and Cw sample the outputs), ph = 2 transfers (Cs1, Cs2, Cf1 and Cf2 load the summing
+* nodes); mux = 1 routes outp to the pad. The OTA is ota_cmbreak, the OTA's own netlist
+* with its sink gates moved to ctrl_gate behind the common-mode probe.
+.subckt stbcfg vdd vcmref vrefpref vrefnref ph=1 mux=0
+rcm vcmref vcm 50
+rrp vrefpref vrefp 50
+rrn vrefnref vrefn 50
+ibias vdd ibias dc 1u
+xota inp_ota inn_ota outp outn vcm ibias p1 p1b p2 p2b vdd 0 ota_cmbreak
+
+* STATIC PHASES
+* The comparators stay in reset, which changes their input capacitance very little.
+vph1 ph1s 0 {vdd*(2-ph)}
+vph2 ph2s 0 {vdd*(ph-1)}
+vlo los 0 0
+vhi his 0 {vdd}
+rphi1 ph1s phi1 200
+rphi1e ph1s phi1e 200
+rphi2 ph2s phi2 200
+rphi2e ph2s phi2e 200
+rlatch los latch 200
+rdec los dec 200
+reven his even 200
+rrst his rst_n 200
+rsel0 his sel0 200
+rsel1 los sel1 200
+rsel2 los sel2 200
+rseld0 his seld0 200
+rseld1 los seld1 200
+rseld2 los seld2 200
+rfirst los first 200
+vten tens 0 {vdd*mux}
+rten tens test_en 200
+rtsel his test_sel 200
+vin vin 0 0.6
+rinp vin inp 200
+rinn vin inn 200
+
+xload gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
++ phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
++ test_en test_sel atest vdd 0 otaload
+cpad atest 0 2p
+rpad atest 0 10meg
 
 * DIFFERENTIAL BREAK AT THE OTA INPUTS
 * Double injection (Middlebrook): x side is the OTA input, y side the summing node.
-vzp inn gp dc 0 ac 0
-izp 0 inn dc 0 ac 0
-vzn inp gn dc 0 ac 0
-izn 0 inp dc 0 ac 0
-
-* COMMON-MODE BREAK IN THE CMFB CAPACITORS
-* The series resistor inside each CMFB capacitor is opened by alter and these probes take
-* its place, so every path from the outputs into ctrl is cut. In phase 2, C2 is off the
-* outputs and needs no probe.
-vc1a xdut.ctrl xdut.xc1a.1 dc 0 ac 0
-vc1b xdut.ctrl xdut.xc1b.1 dc 0 ac 0
-.if (ph == 1)
-vc2a xdut.ta xdut.xc2a.1 dc 0 ac 0
-vc2b xdut.tb xdut.xc2b.1 dc 0 ac 0
-.endif
-icm 0 xdut.ctrl dc 0 ac 0
+vzp inn_ota gp dc 0 ac 0
+izp 0 inn_ota dc 0 ac 0
+vzn inp_ota gn dc 0 ac 0
+izn 0 inp_ota dc 0 ac 0
 
 * DC ANCHORS
 * The inductors are shorts at DC and open above a few hertz, and at the solution each
-* carries only gate and junction leakage. lfb sets the differential DC point with the
-* summing nodes at vcm common mode, as reset leaves them. lcm holds the switched-capacitor
-* CMFB node ctrl where the CMFB settles, ctrl = v(ibias) + vout_cm - vcm. In phase 2, lcx
-* holds the disconnected phase-1 Miller plates at the voltage they keep from phase 1. The
-* 1 MOhm resistors stop a false solution with ctrl below ground during the DC solve.
+* carries only leakage. lfb sets the differential DC point with the summing nodes at
+* vcm, as reset leaves them. lcm holds the switched-capacitor CMFB node where the CMFB
+* settles, ctrl = v(ibias) + vout_cm - vcm. In phase 2, lcx holds the disconnected
+* phase-1 Miller plates at the voltage they keep from phase 1; without it the DC solution
+* fails.
 bfbp dcp 0 v = v(vcm) + 0.5*(v(outp) - v(outn))
 bfbn dcn 0 v = v(vcm) - 0.5*(v(outp) - v(outn))
 rfbp dcp dcpl 1meg
@@ -50,76 +70,37 @@ lfbp dcpl gp 1e12
 lfbn dcnl gn 1e12
 bcm ctrlset 0 v = v(ibias) + 0.5*(v(outp) + v(outn)) - v(vcm)
 rcmset ctrlset ctrlsetl 1meg
-lcm ctrlsetl xdut.ctrl 1e12
+lcm ctrlsetl xota.ctrl 1e12
+* The summing nodes of the quantizer float while phi2e is low; without these anchors
+* the comparators in reset leave the DC solution undecided in some mismatch samples.
+lsump xload.sump vcm 1e12
+lsumn xload.sumn vcm 1e12
 .if (ph == 2)
-lcxa xdut.mxa xdut.ma 1e12
-lcxb xdut.mxb xdut.mb 1e12
+lcxa xota.mxa xota.ma 1e12
+lcxb xota.mxb xota.mb 1e12
 .endif
-
-* INTEGRATING CAPACITORS
-xcip gp outp cap_cmim w=44.72u l=44.72u
-xcin gn outn cap_cmim w=44.72u l=44.72u
-xbip outp 0 cparasitic c=45f
-xbin outn 0 cparasitic c=45f
-xsump gp 0 cparasitic c=60f
-xsumn gn 0 cparasitic c=60f
-xwirep outp 0 cparasitic c=30f
-xwiren outn 0 cparasitic c=30f
-
-.if (ph == 1)
-* PHASE 1 LOAD
-xcf1p vcm outp cap_cmim w=44.72u l=44.72u
-xcf2p vcm outp cap_cmim w=44.72u l=44.72u
-xcwp vcm outp cap_cmim w=20u l=20u
-xcf1n vcm outn cap_cmim w=44.72u l=44.72u
-xcf2n vcm outn cap_cmim w=44.72u l=44.72u
-xcwn vcm outn cap_cmim w=20u l=20u
-xbsp outp 0 cparasitic c=99f
-xbsn outn 0 cparasitic c=99f
-.else
-* PHASE 2 LOAD
-xcs1p gp vcm cap_cmim w=35.5u l=35.5u
-xcs2p gp vcm cap_cmim w=25.03u l=25.03u
-xcf1p gp vcm cap_cmim w=44.72u l=44.72u
-xcf2p gp vcm cap_cmim w=44.72u l=44.72u
-xcs1n gn vcm cap_cmim w=35.5u l=35.5u
-xcs2n gn vcm cap_cmim w=25.03u l=25.03u
-xcf1n gn vcm cap_cmim w=44.72u l=44.72u
-xcf2n gn vcm cap_cmim w=44.72u l=44.72u
-.endif
-
-* TEST MUX AND PAD
-vten tens 0 {vdd*mux}
-vtsel tsels 0 {vdd}
-rten tens ten 200
-rtsel tsels tsel 200
-xmux outp outn ten tsel atest vdd 0 testmux
-cpad atest 0 2p
-rpad atest 0 10meg
 .ends stbcfg
+
+* Plates behind open switches have no DC path, and with 1 Tohm a plate is held only by
+* switch leakage, which left some mismatch samples without a DC solution. rshunt gives
+* every node 10 Gohm to ground, under 0.12 nA at 1.2 V.
+.option rshunt=1e10
 
 vdd vdd 0 {vdd}
 vcm vcmref 0 0.6
-x1 vdd vcmref stbcfg ph=1 mux=0
-x2 vdd vcmref stbcfg ph=1 mux=1
-x3 vdd vcmref stbcfg ph=2 mux=0
-x4 vdd vcmref stbcfg ph=2 mux=1
-.nodeset v(x1.outp)=0.6 v(x1.outn)=0.6 v(x1.gp)=0.6 v(x1.gn)=0.6 v(x1.xdut.ctrl)=0.4 v(x1.xdut.xa)={vdd-0.5} v(x1.xdut.xb)={vdd-0.5} v(x1.xdut.cmx)={vdd-0.5} v(x1.xdut.tail)=0.3
-.nodeset v(x2.outp)=0.6 v(x2.outn)=0.6 v(x2.gp)=0.6 v(x2.gn)=0.6 v(x2.xdut.ctrl)=0.4 v(x2.xdut.xa)={vdd-0.5} v(x2.xdut.xb)={vdd-0.5} v(x2.xdut.cmx)={vdd-0.5} v(x2.xdut.tail)=0.3
-.nodeset v(x3.outp)=0.6 v(x3.outn)=0.6 v(x3.gp)=0.6 v(x3.gn)=0.6 v(x3.xdut.ctrl)=0.4 v(x3.xdut.xa)={vdd-0.5} v(x3.xdut.xb)={vdd-0.5} v(x3.xdut.cmx)={vdd-0.5} v(x3.xdut.tail)=0.3
-.nodeset v(x4.outp)=0.6 v(x4.outn)=0.6 v(x4.gp)=0.6 v(x4.gn)=0.6 v(x4.xdut.ctrl)=0.4 v(x4.xdut.xa)={vdd-0.5} v(x4.xdut.xb)={vdd-0.5} v(x4.xdut.cmx)={vdd-0.5} v(x4.xdut.tail)=0.3
+vrp vrefpref 0 1.05
+vrn vrefnref 0 0.15
+x1 vdd vcmref vrefpref vrefnref stbcfg ph=1 mux=0
+x2 vdd vcmref vrefpref vrefnref stbcfg ph=1 mux=1
+x3 vdd vcmref vrefpref vrefnref stbcfg ph=2 mux=0
+x4 vdd vcmref vrefpref vrefnref stbcfg ph=2 mux=1
+.nodeset v(x1.outp)=0.6 v(x1.outn)=0.6 v(x1.gp)=0.6 v(x1.gn)=0.6 v(x1.xota.ctrl)=0.4 v(x1.xota.xa)={vdd-0.5} v(x1.xota.xb)={vdd-0.5}
+.nodeset v(x2.outp)=0.6 v(x2.outn)=0.6 v(x2.gp)=0.6 v(x2.gn)=0.6 v(x2.xota.ctrl)=0.4 v(x2.xota.xa)={vdd-0.5} v(x2.xota.xb)={vdd-0.5}
+.nodeset v(x3.outp)=0.6 v(x3.outn)=0.6 v(x3.gp)=0.6 v(x3.gn)=0.6 v(x3.xota.ctrl)=0.4 v(x3.xota.xa)={vdd-0.5} v(x3.xota.xb)={vdd-0.5}
+.nodeset v(x4.outp)=0.6 v(x4.outn)=0.6 v(x4.gp)=0.6 v(x4.gn)=0.6 v(x4.xota.ctrl)=0.4 v(x4.xota.xa)={vdd-0.5} v(x4.xota.xb)={vdd-0.5}
 
 .control
-set num_threads=1
 set names = ( phi1_mux_off phi1_mux_on phi2_mux_off phi2_mux_on )
-foreach c x1 x2 x3 x4
-  alter r.{$c}.xdut.xc1a.r1 = 1e15
-  alter r.{$c}.xdut.xc1b.r1 = 1e15
-end
-foreach c x1 x2
-  alter r.{$c}.xdut.xc2a.r1 = 1e15
-  alter r.{$c}.xdut.xc2b.r1 = 1e15
-end
 
 * OPERATING POINT
 * A copy whose output common mode is not near vcm did not reach the intended DC point.
@@ -138,7 +119,7 @@ foreach c x1 x2 x3 x4
 end
 ac dec 20 100 1g
 foreach k 1 2 3 4
-  let tv{$k} = -(v(x{$k}.gp) - v(x{$k}.gn))/(v(x{$k}.inn) - v(x{$k}.inp))
+  let tv{$k} = -(v(x{$k}.gp) - v(x{$k}.gn))/(v(x{$k}.inn_ota) - v(x{$k}.inp_ota))
 end
 
 * DIFFERENTIAL CURRENT INJECTION
@@ -158,40 +139,25 @@ foreach k 1 2 3 4
 end
 
 * COMMON-MODE VOLTAGE INJECTION
+* x side is the sink gates (ctrl_gate), y side the sensing node ctrl.
 foreach c x1 x2 x3 x4
   alter @i.{$c}.izp[acmag] = 0
   alter @i.{$c}.izn[acmag] = 0
-  alter @v.{$c}.vc1a[acmag] = 1
-  alter @v.{$c}.vc1b[acmag] = 1
-end
-foreach c x1 x2
-  alter @v.{$c}.vc2a[acmag] = 1
-  alter @v.{$c}.vc2b[acmag] = 1
+  alter @v.{$c}.xota.vcmbreak[acmag] = 1
 end
 ac dec 20 100 1g
 foreach k 1 2 3 4
-  let tv{$k} = -(v(x{$k}.xdut.ctrl) - 1)/v(x{$k}.xdut.ctrl)
+  let tv{$k} = -v(x{$k}.xota.ctrl)/v(x{$k}.xota.ctrl_gate)
 end
 
 * COMMON-MODE CURRENT INJECTION
 foreach c x1 x2 x3 x4
-  alter @v.{$c}.vc1a[acmag] = 0
-  alter @v.{$c}.vc1b[acmag] = 0
-  alter @i.{$c}.icm[acmag] = 1
-end
-foreach c x1 x2
-  alter @v.{$c}.vc2a[acmag] = 0
-  alter @v.{$c}.vc2b[acmag] = 0
+  alter @v.{$c}.xota.vcmbreak[acmag] = 0
+  alter @i.{$c}.xota.icmbreak[acmag] = 1
 end
 ac dec 20 100 1g
-foreach k 1 2
-  let iy = i(v.x{$k}.vc1a) + i(v.x{$k}.vc1b) + i(v.x{$k}.vc2a) + i(v.x{$k}.vc2b)
-  let ti = iy/(1 - iy)
-  let tv = ac3.tv{$k}
-  let tc{$k} = (tv*ti - 1)/(tv + ti + 2)
-end
-foreach k 3 4
-  let iy = i(v.x{$k}.vc1a) + i(v.x{$k}.vc1b)
+foreach k 1 2 3 4
+  let iy = i(v.x{$k}.xota.vcmbreak)
   let ti = iy/(1 - iy)
   let tv = ac3.tv{$k}
   let tc{$k} = (tv*ti - 1)/(tv + ti + 2)

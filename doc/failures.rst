@@ -101,3 +101,43 @@ Whole loop
   while Icarus held the right one, so one Cs1 element went to the wrong reference and w
   jumped by 0.38 V. The DWA now takes the decision on the rising edge of phi2, and every
   output changes once a cycle, on a clock edge.
+
+OTA layout
+----------
+
+- **Metal1 notches at the taps (M1.b).** Each tap stub started at the tap's active edge,
+  0.11 um short of the tap's Metal1. The stubs now start 0.3 um inside the tap.
+- **Two vias of one net on one track (M1.b, V1.b).** An up-stub and a down-stub of the
+  same net landed 0.38 um apart, each with its own via. Stubs within 0.7 um are joined on
+  Metal1 and share one via.
+- **Track pads too close to the taps in the row of 0.15 um devices (M1.b).** The taps stood
+  taller than the 0.3 um row. A row is now at least as tall as a tap.
+- **Metal2 ending on the via at the rppd heads (M2.c1).** The bar is extended by 0.25 um.
+- **Open-loop bench at ss_cold in a second state.** With unity feedback from each output to
+  the opposite input, the input common mode followed the outputs and the operating point
+  fell back to a transient with the input pair off. Anchors now keep the input common mode
+  at vcm, as in ``ota_gain``.
+- **No operating point with the extracted OTA at ss_cold.** Magic extracts each rppd body
+  as a node reached only by capacitors. The OTA decks set ``rshunt=1e12``, which gives
+  every node 1 Tohm to ground (1 pA at 1 V).
+
+Capacitor bank layout
+---------------------
+
+- **Wire loads in a drawn cell.** LVS refused ``cparasitic`` as an element it cannot draw.
+  The bank's wire loads were deleted, because the extraction brings its own.
+- **Off-grid shapes.** PCell origins and half-unit offsets were off the 5 nm grid, and the
+  two vias of a stub rounded apart (TopVia1 spacing 0.415 um). Every coordinate is
+  snapped, and a stub centre is snapped before its vias are placed.
+- **Strays moved the zero term.** The first drawing put 2.3 fF more on Cf2A than on Cf1,
+  and the zero term read 0.00337 against 0.0023 to 0.0028. Top-plate tracks ran beside
+  the bottom plates of row 0 and lanes coupled to the next column's top strap. Grounded
+  shield tracks and covered vss lines now make the CI, Cf2A and Cf2B paths equal within
+  0.001 fF, and the Calpha square was shrunk from 2.24 to 2.185 um to absorb the 0.42 fF
+  of strap and lane capacitance that CI and Cf2 carry and Cf1 does not.
+- **TopMetal1 spacing and width.** The shield covers came within 1.565 um of the PCell's
+  TopMetal1, and the smaller Calpha left its strap 1.585 um wide. The covers were
+  narrowed and the strap inset reduced to 0.27 um.
+- **Units left floating at the track ends.** The tracks were cut at the last lane drawn
+  rather than the farthest one, so two units of the rightmost column floated and LVS
+  failed. The cut now takes the farthest lane.

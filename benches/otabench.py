@@ -1,0 +1,106 @@
+"""Runs an OTA deck whose loop must be broken inside the OTA, on the netlist that signoff sets."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"otabench: {name} is not set; run this bench through signoff")
+    return value
+
+
+def join_continuations(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def break_sink_gates(netlist, cell="ota", net="ctrl"):
+    """Copy of CELL as CELL_cmbreak whose MOS gates on NET move to NET_gate behind a probe.
+
+    The probe is a 0 V source vcmbreak from NET_gate to NET and a current source icmbreak
+    into NET_gate, both with zero AC until the deck alters them.
+    """
+    lines = join_continuations(netlist)
+    start = next((k for k, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    end = next((k for k in range(start, len(lines)) if lines[k].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+
+    body = []
+    moved = 0
+    for line in lines[start + 1:end]:
+        words = line.split()
+        model = next((word for word in words[1:] if word in MOS_MODELS), None)
+        if words and words[0][0] in "xXmM" and model and words.index(model) >= 5 and words[2] == net:
+            words[2] = f"{net}_gate"
+            line = " ".join(words)
+            moved += 1
+        body.append(line)
+    if moved == 0:
+        raise ValueError(f"no MOS gate of {cell} is on net {net}")
+
+    header = lines[start].split()
+    header[1] = f"{cell}_cmbreak"
+    probe = [f"vcmbreak {net}_gate {net} dc 0 ac 0", f"icmbreak 0 {net}_gate dc 0 ac 0"]
+    return "\n".join([" ".join(header)] + body + probe + [f".ends {cell}_cmbreak"]) + "\n", moved
+
+
+def write_spiceinit(folder):
+    models = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: otabench.py DECK")
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
+    text = netlist.read_text()
+    broken, moved = break_sink_gates(text)
+    (folder / "netlist.spice").write_text(text + "\n" + broken)
+
+    deck = (ROOT / argv[1]).read_text()
+    for token, value in {"@HEADER@": environment("SIGNOFF_HEADER"), "@NETLIST@": str(folder / "netlist.spice"),
+                         "@ROOT@": str(ROOT)}.items():
+        deck = deck.replace(token, value)
+    (folder / "deck.sp").write_text(deck)
+    write_spiceinit(folder)
+
+    log = folder / "deck.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or "rror" in output.replace("OSDI(debug)", ""):
+        errors = [line for line in output.splitlines() if "rror" in line][:5]
+        raise SystemExit(f"otabench: ngspice failed ({result.returncode}): {errors}; see {log}")
+
+    print(f"cmfb_gates_probed = {moved}")
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            float(match.group(2))
+            print(f"{match.group(1)} = {match.group(2)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
