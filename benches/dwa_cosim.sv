@@ -2,13 +2,13 @@
 `timescale 1ns / 1ps
 
 module dwa_cosim (
-    input  logic [7:0] stimulus,  // clk clk2 rst_n en even therm[2:0]
+    input  logic [7:0] stimulus,  // clk dec rst_n en even therm[2:0]
     output logic [6:0] response   // first sel_d[2:0] sel[2:0]
 );
 
     dwa dut (
         .clk   (stimulus[7]),
-        .clk2  (stimulus[6]),
+        .dec   (stimulus[6]),
         .rst_n (stimulus[5]),
         .en    (stimulus[4]),
         .even  (stimulus[3]),

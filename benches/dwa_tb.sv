@@ -6,7 +6,7 @@ module dwa_tb;
     localparam real PERIOD = 1562.5;
     localparam int CYCLES = 4000;
 
-    logic clk = 1'b0, clk2 = 1'b0, rst_n = 1'b1, en = 1'b1, even = 1'b1;
+    logic clk = 1'b0, dec = 1'b0, rst_n = 1'b1, en = 1'b1, even = 1'b1;
     logic [2:0] therm = 3'b000;
     logic [2:0] sel, sel_d;
     logic first;
@@ -101,18 +101,18 @@ module dwa_tb;
             #759;
             clk = 1'b0;
 
-            // comparators decide at 755 ns, phi2 rises at 790 ns
+            // comparators decide at 755 ns, dec rises at 775 ns, before phi2 at 790 ns
             therm = pick(0, $urandom(seed) % 4);
             seed = seed + 1;
-            #30;
-            clk2 = 1'b1;
+            #15;
+            dec = 1'b1;
             #1;
             if (rst_n) begin
                 check("sel", sel, en ? pick(ref_s1, ones(therm)) : therm);
                 if (ones(sel) != ones(therm)) failures++;
             end
-            #749;
-            clk2 = 1'b0;
+            #764;
+            dec = 1'b0;
 
             // even toggles at 1550 ns, reset is asserted here in mid-run
             #(PERIOD - 1540 - 12.5);

@@ -9,13 +9,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.loop_timing import (CYCLES, PERIOD, RELEASE, RESET_CYCLES, SAMPLE_COMPARATOR,  # noqa: E402
+                               SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts)
 
-PERIOD = 1562.5e-9
-CYCLES = 256
-RELEASE = 1550e-9
-SAMPLE_INPUT = 759e-9       # end of phi1, before phi1 falls at 760 ns
-SAMPLE_COMPARATOR = 754e-9  # before latch rises at 755 ns
-SAMPLE_DECISION = 785e-9    # decision held, before phi2 at 790 ns
+# A decision counts as wrong only when its input lies more than this from the threshold. With
+# no mismatch drawn, a lone comparator's threshold under the loop's solver settings agrees with
+# a tight-tolerance reference within 0.25 mV, and the kickback on the summing node and on the
+# taps is sized to cancel. 2 mV stays well below the 3 to 47 mV by which a step across the
+# regeneration moved a threshold.
+DECISION_BAND = 2e-3
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -39,10 +41,11 @@ def write_spiceinit(folder):
 
 
 def write_deck(folder, vdd):
-    stop = (CYCLES + 1) * PERIOD + 50e-9
+    stop = (RESET_CYCLES + CYCLES) * PERIOD + 50e-9
     deck = (ROOT / "benches" / "loop.sp").read_text()
     for token, value in {"@HEADER@": environment("SIGNOFF_HEADER"), "@NETLIST@": environment("SIGNOFF_NETLIST"),
-                         "@ROOT@": str(ROOT), "@VDD@": f"{vdd:g}", "@HALF@": f"{vdd / 2:g}", "@TSTOP@": f"{stop:.4e}"}.items():
+                         "@ROOT@": str(ROOT), "@VDD@": f"{vdd:g}", "@HALF@": f"{vdd / 2:g}", "@TSTOP@": f"{stop:.4e}",
+                         "@RELEASE@": f"{RELEASE * 1e9:.1f}n", "@RELEASED@": f"{RELEASE * 1e9 + 2:.1f}n"}.items():
         deck = deck.replace(token, value)
     path = folder / "loop.sp"
     path.write_text(deck)
@@ -51,7 +54,7 @@ def write_deck(folder, vdd):
 
 def figures(waves, vdd):
     time = waves["time"]
-    starts = (1 + measure.np.arange(CYCLES)) * PERIOD
+    starts = cycle_starts()
     differential = waves["outp"] - waves["outn"]
 
     u = measure.sample(time, waves["inp"] - waves["inn"], starts + SAMPLE_INPUT)
@@ -59,6 +62,7 @@ def figures(waves, vdd):
     v = measure.dac_levels(bits, vdd)
     comparator = measure.sample(time, waves["sump"] - waves["sumn"], starts + SAMPLE_COMPARATOR)
     ladder = measure.sample(time, waves["thp"] - waves["thn"], starts + SAMPLE_COMPARATOR)
+    errors = measure.decision_errors(comparator, ladder, bits, vdd, DECISION_BAND)
 
     stop = starts[-1] + PERIOD
     power = sum(max(0.0, measure.average_power(time, waves[name], RELEASE, stop))
@@ -67,6 +71,7 @@ def figures(waves, vdd):
         "ota_peak_v": measure.peak_magnitude(time, differential, RELEASE),
         "overload_ratio": measure.overload_ratio(comparator, float(measure.np.mean(ladder))),
         "shaped_error_dbfs": measure.shaped_error_dbfs(v, u),
+        "decision_errors": errors,
         "power_uw": power * 1e6,
         "ladder_step_mv": float(measure.np.mean(ladder)) * 1e3,
         "ota_end_phi1_rms_v": float(measure.np.sqrt(measure.np.mean(

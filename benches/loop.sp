@@ -21,13 +21,15 @@ vphi1e phi1e_source 0 pulse(0 {vdd} 0 2n 2n 748n {period})
 vlatch latch_source 0 pulse(0 {vdd} 755n 2n 2n 743n {period})
 vphi2 phi2_source 0 pulse(0 {vdd} 790n 2n 2n 748n {period})
 vphi2e phi2e_source 0 pulse(0 {vdd} 790n 2n 2n 738n {period})
+vdec dec_source 0 pulse(0 {vdd} 775n 2n 2n 763n {period})
 veven even_source 0 pulse({vdd} 0 1550n 2n 2n 1560.5n {2*period})
-vrst rst_source 0 pwl(0 0 1550n 0 1552n {vdd})
+vrst rst_source 0 pwl(0 0 @RELEASE@ 0 @RELEASED@ {vdd})
 rphi1 phi1_source phi1 200
 rphi1e phi1e_source phi1e 200
 rlatch latch_source latch 200
 rphi2 phi2_source phi2 200
 rphi2e phi2e_source phi2e 200
+rdec dec_source dec 200
 reven even_source even 200
 rrst rst_source rst_n 200
 
@@ -38,8 +40,8 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * MODULATOR
-xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_clk2 whasel
+xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch dec even rst_n
++ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec whasel
 vten test_en 0 0
 vtsel test_sel 0 0
 cpad atest 0 2p
@@ -49,22 +51,33 @@ rpad atest 0 10meg
 vdwaen dwa_en 0 {vdd}
 * One threshold at mid-supply: a band between in_low and in_high reads as X, and a clock
 * that passes through X gives Verilog two rising edges.
-abits [dwa_clk dwa_clk2 rst_n dwa_en even dout2 dout1 dout0] [d_clk d_clk2 d_rst d_en d_even d_t2 d_t1 d_t0] tobits
+abits [dwa_clk dwa_dec rst_n dwa_en even dout2 dout1 dout0] [d_clk d_dec d_rst d_en d_even d_t2 d_t1 d_t0] tobits
 .model tobits adc_bridge(in_low=@HALF@ in_high=@HALF@)
-adwa [d_clk d_clk2 d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
+adwa [d_clk d_dec d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
 .model dwa d_cosim simulation="ivlng" sim_args=["dwa.vvp"]
 alevels [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [first seld2 seld1 seld0 sel2 sel1 sel0] tolevels
 .model tolevels dac_bridge(out_low=0 out_high=@VDD@ t_rise=1n t_fall=1n)
 
 * The run starts from these node voltages rather than an operating point, because
-* the idle capacitor plates and the CMFB node have no DC path. The reset cycle that
-* follows settles every other node.
+* the idle capacitor plates and the CMFB node have no DC path. The reset cycles that
+* follow settle every other node.
 .ic v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xdut.gp)=0.6 v(xdut.gn)=0.6 v(vcm)=0.6
 + v(vrefp)=1.05 v(vrefn)=0.15 v(inp)=0.6 v(inn)=0.6
 
-* XSPICE bridges cut trtol to 1 for the whole circuit unless told otherwise. At trtol 7
-* the comparators regenerate inside one time step and decide at random; gear stops with
-* 'timestep too small' at a latch edge. Trapezoidal at trtol 2 resolves every decision.
+* LATCH-EDGE TIME POINTS
+* This source drives nothing. Its corners are breakpoints every 0.5 ns from 755.5 to 760 ns
+* of each cycle, which hold the step under 0.5 ns while the comparators integrate and
+* regenerate. Without them a step spans the regeneration, and a lone comparator's threshold
+* moved by 3.5 mV at ff_hot with the tolerances below.
+vedge edge 0 pwl(0 0 755.5n 0 756n 1 756.5n 0 757n 1 757.5n 0 758n 1 758.5n 0 759n 1 759.5n 0
++ 760n 1 {period} 0) r=0
+redge edge 0 1meg
+
+* SOLVER
+* XSPICE sets trtol for the whole circuit from xtrtol, 1 unless told otherwise. Trapezoidal
+* integration at trtol 2 and reltol 1e-3, with a 50 ns step limit, takes about 420 time
+* points a cycle. At trtol 7 a lone comparator's threshold moved by 11 mV at ff_hot even
+* with the latch-edge points.
 .option xtrtol=2 reltol=1e-3 method=trap
 .tran 1n @TSTOP@ 0 50n uic
 

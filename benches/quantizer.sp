@@ -50,6 +50,12 @@ xload2 dout2 0 cparasitic c=5f
 xload1 dout1 0 cparasitic c=5f
 xload0 dout0 0 cparasitic c=5f
 
+* With every phase low at the start the summer's plates float, and the SR latches hold
+* either state, so the operating point has no unique solution. Start the plates at vcm and
+* each latch from a reset state.
+.ic v(sump)=0.6 v(sumn)=0.6 v(xsum.up)=0.6 v(xsum.un)=0.6 v(xsum.wp)=0.6 v(xsum.wn)=0.6
+.ic v(dout2)=0 v(dout2b)={vdd} v(dout1)=0 v(dout1b)={vdd} v(dout0)=0 v(dout0b)={vdd}
+
 .control
 set num_threads=1
 tran 1n 6.25u

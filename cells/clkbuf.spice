@@ -1,6 +1,6 @@
-.subckt clkbuf phi1 phi1e phi2 phi2e latch even rst_n
+.subckt clkbuf phi1 phi1e phi2 phi2e latch dec even rst_n
 + p1 p1b p1e p1eb p2 p2b p2e p2eb a1 a1b a1e a1eb a2 a2b a2e a2eb
-+ b1 b1b b1e b1eb b2 b2b b2e b2eb rst rstb lat dwa_clk vdd vss
++ b1 b1b b1e b1eb b2 b2b b2e b2eb rst rstb lat dwa_clk dwa_dec vdd vss
 
 * INPUTS
 xphi1_inv_n phi1_inv phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on the 200 ohm bench source
@@ -13,6 +13,8 @@ xphi2e_inv_n phi2e_inv phi2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=
 xphi2e_inv_p phi2e_inv phi2e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlatch_inv_n latch_inv latch vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlatch_inv_p latch_inv latch vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdec_inv_n dec_inv dec vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdec_inv_p dec_inv dec vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xeven_inv_n even_inv even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xeven_inv_p even_inv even vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrst_n_inv_n rst_n_inv rst_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -117,7 +119,7 @@ xb2eb_p2 b2eb even_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 xb2e_n b2e b2eb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xb2e_p b2e b2eb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* RESET, LATCH AND DWA CLOCK
+* RESET, LATCH AND DWA CLOCKS
 xrst_n rst rst_n_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset switches settle over a whole cycle
 xrst_p rst rst_n_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrstb_n rstb rst_n_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -126,4 +128,45 @@ xlat_n lat latch_inv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xlat_p lat latch_inv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdwa_clk_n dwa_clk phi1_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one logic bridge input
 xdwa_clk_p dwa_clk phi1_inv vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdwa_dec_n dwa_dec dec_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one logic bridge input
+xdwa_dec_p dwa_dec dec_inv vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+* The array is about 300 by 200 um with the OTA, summer and comparators along one side.
+* Each main phase runs the length of it twice (true and complement beside each other).
+xwp1 p1 vss cparasitic c=40f                      ; OTA, summer, Cf1 and Cs1 switches, 450 um
+xwp1b p1b vss cparasitic c=40f
+xwp2 p2 vss cparasitic c=40f
+xwp2b p2b vss cparasitic c=40f
+xwp1e p1e vss cparasitic c=20f                    ; top-plate switches beside the OTA, 220 um
+xwp1eb p1eb vss cparasitic c=20f
+xwp2e p2e vss cparasitic c=25f                    ; top-plate switches and the summer
+xwp2eb p2eb vss cparasitic c=25f
+xwa1 a1 vss cparasitic c=15f                      ; Cf2A and Cs2A bottom-plate switches, 150 um
+xwa1b a1b vss cparasitic c=15f
+xwa2 a2 vss cparasitic c=15f
+xwa2b a2b vss cparasitic c=15f
+xwa1e a1e vss cparasitic c=8f                     ; two top-plate switches
+xwa1eb a1eb vss cparasitic c=8f
+xwa2e a2e vss cparasitic c=8f
+xwa2eb a2eb vss cparasitic c=8f
+xwb1 b1 vss cparasitic c=15f
+xwb1b b1b vss cparasitic c=15f
+xwb2 b2 vss cparasitic c=15f
+xwb2b b2b vss cparasitic c=15f
+xwb1e b1e vss cparasitic c=8f
+xwb1eb b1eb vss cparasitic c=8f
+xwb2e b2e vss cparasitic c=8f
+xwb2eb b2eb vss cparasitic c=8f
+xwrst rst vss cparasitic c=30f                    ; reset switches on both sides of the array
+xwrstb rstb vss cparasitic c=30f
+xwlat lat vss cparasitic c=6f                     ; three comparators side by side
+xwdwa_clk dwa_clk vss cparasitic c=10f            ; to the DWA, 100 um
+xwdwa_dec dwa_dec vss cparasitic c=10f
+xweven even_en vss cparasitic c=5f                ; local gating nets
+xwodd odd_en vss cparasitic c=5f
+xwphi1 phi1_buf vss cparasitic c=5f
+xwphi2 phi2_buf vss cparasitic c=5f
+xwphi1e phi1e_buf vss cparasitic c=5f
+xwphi2e phi2e_buf vss cparasitic c=5f
 .ends clkbuf

@@ -13,7 +13,14 @@ xrbot thn vrefn vss rppd w=0.5u l=19.03u b=7
 * the summing node's fast capacitance, the taps sag with the kickback in the same ratio as
 * the signal, so the thresholds stay at the tap voltages. 50 fF more or less moves the
 * outer thresholds by about 4 mV.
-xcthp thp vss cap_cmim w=17u l=17u                ; 436 fF
-xcmid vcm_tap vss cap_cmim w=17u l=17u
-xcthn thn vss cap_cmim w=17u l=17u
+xcthp thp vss cap_cmim w=18.2u l=18.2u            ; 500 fF
+xcmid vcm_tap vss cap_cmim w=18.2u l=18.2u
+xcthn thn vss cap_cmim w=18.2u l=18.2u
+
+* WIRE LOADS
+xwthp thp vss cparasitic c=12f                     ; 100 um to two comparators
+xwmid vcm_tap vss cparasitic c=12f
+xwthn thn vss cparasitic c=12f
+xwtop vrefp vss cparasitic c=3f                    ; ends of the string
+xwbot vrefn vss cparasitic c=3f
 .ends ladder

@@ -1,10 +1,10 @@
 .subckt summer inp inn outp outn vcm sump sumn p1 p1b p2 p2b p2e p2eb vdd vss
 
 * SUMMING CAPACITORS
-xcup sump up cap_cmim w=14u l=14u              ; Cu 296 fF, so three comparators keep Cpar at 0.12 Cu
-xcun sumn un cap_cmim w=14u l=14u
-xcwp sump wp cap_cmim w=21.63u l=21.63u        ; Cw = Cu/0.42 = 705 fF, perimeter included
-xcwn sumn wn cap_cmim w=21.63u l=21.63u
+xcup sump up cap_cmim w=15.44u l=15.44u        ; Cu 360 fF, so the gates and route keep Cpar at 0.14 Cu
+xcun sumn un cap_cmim w=15.44u l=15.44u
+xcwp sump wp cap_cmim w=23.85u l=23.85u        ; Cw = Cu/0.42 = 857 fF, perimeter included
+xcwn sumn wn cap_cmim w=23.85u l=23.85u
 
 * BOTTOM-PLATE RESERVOIRS
 * The comparators draw their kickback charge within a nanosecond, far faster than the
@@ -21,8 +21,8 @@ xpup up vss cparasitic c=15f                   ; bottom plates and their routes
 xpun un vss cparasitic c=15f
 xpwp wp vss cparasitic c=35f
 xpwn wn vss cparasitic c=35f
-xptp sump vss cparasitic c=6f                  ; top plates and the route to three comparators
-xptn sumn vss cparasitic c=6f
+xptp sump vss cparasitic c=20f                 ; top plates and 120 um of route to three comparators
+xptn sumn vss cparasitic c=20f
 
 * TRACKING IN P1
 xt1n inp p1 up vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 25 kohm at mid-rail, ss_cold, settles 1.3 pF in 0.75 us

@@ -25,4 +25,12 @@ xpn2 pn test_sel mid vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=
 * selected output sees mostly a resistor there and keeps its phase margin.
 xriso mid atest vss rppd w=0.5u l=190u
 xpm mid vss cparasitic c=5f
+
+* WIRE LOADS
+xwenb enb vss cparasitic c=3f                  ; two gates on each path
+xwselb selb vss cparasitic c=3f
+xwnp np vss cparasitic c=0.5f
+xwnn nn vss cparasitic c=0.5f
+xwpp pp vss cparasitic c=0.5f
+xwpn pn vss cparasitic c=0.5f
 .ends testmux

@@ -1,12 +1,12 @@
 * Whasel modulator, analog top
 
-.subckt whasel vdd vss inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk p2
+.subckt whasel vdd vss inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch dec even rst_n
++ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec
 
 * CLOCKS
-xclk phi1 phi1e phi2 phi2e latch even rst_n
+xclk phi1 phi1e phi2 phi2e latch dec even rst_n
 + p1 p1b p1e p1eb p2 p2b p2e p2eb a1 a1b a1e a1eb a2 a2b a2e a2eb
-+ b1 b1b b1e b1eb b2 b2b b2e b2eb rst rstb lat dwa_clk vdd vss clkbuf
++ b1 b1b b1e b1eb b2 b2b b2e b2eb rst rstb lat dwa_clk dwa_dec vdd vss clkbuf
 
 * RESONATOR
 * gp is the summing node in feedback with outp, so it drives the OTA's inverting input
@@ -29,4 +29,9 @@ xcmp0 sump sumn thn thp lat dout0 dout0b vdd vss comparator
 
 * TEST ACCESS
 xmux outp outn test_en test_sel atest vdd vss testmux
+
+* WIRE LOADS
+xwdout0 dout0 vss cparasitic c=10f                ; comparator outputs to the DWA, 100 um
+xwdout1 dout1 vss cparasitic c=10f
+xwdout2 dout2 vss cparasitic c=10f
 .ends whasel

@@ -69,6 +69,32 @@ def dac_levels(bits, vdd):
     return (2 * count - 3) / 3 * FULL_SCALE
 
 
+def decisions(bits, vdd):
+    """Comparator outputs as booleans, one row per comparator; an output between the rails fails."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] != 3 or bits.shape[1] == 0:
+        raise ValueError("need three comparator outputs")
+    if not np.all(np.isfinite(bits)) or np.any(np.abs(bits - vdd / 2) < 0.3 * vdd):
+        raise ValueError("a comparator output is between the rails at a sampling instant")
+    return bits > vdd / 2
+
+
+def decision_errors(comparator_input, ladder_step, bits, vdd, band):
+    """Decisions that disagree with the comparator input against its threshold, for inputs more
+    than band away from it. Comparator k (dout0 to dout2) has its threshold at (k - 1) ladder steps."""
+    comparator_input = np.asarray(comparator_input, dtype=float)
+    ladder_step = np.broadcast_to(np.asarray(ladder_step, dtype=float), comparator_input.shape)
+    high = decisions(bits, vdd)
+    if comparator_input.ndim != 1 or high.shape[1] != comparator_input.size:
+        raise ValueError("one comparator input and one decision of each comparator per cycle")
+    if not np.all(np.isfinite(comparator_input)) or not np.all(ladder_step > 0) or not band >= 0:
+        raise ValueError("need finite inputs, positive ladder steps and a band of zero or more")
+    thresholds = np.outer(np.arange(3) - 1, ladder_step)
+    distance = comparator_input[np.newaxis, :] - thresholds
+    wrong = (distance > 0) != high
+    return int(np.count_nonzero(wrong & (np.abs(distance) > band)))
+
+
 def sinc_filter(record):
     kernel = np.ones(SINC_LENGTH)
     for _ in range(SINC_ORDER - 1):

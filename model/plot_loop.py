@@ -9,9 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model import measure  # noqa: E402
-
-PERIOD = 1562.5e-9
-CYCLES = 256
+from model.loop_timing import SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts  # noqa: E402
 
 
 def main(argv):
@@ -19,11 +17,11 @@ def main(argv):
         raise SystemExit("usage: python3 -m model.plot_loop WAVES.txt OUT.png")
     waves = measure.read_waveforms(argv[1])
     time = waves["time"]
-    starts = (1 + np.arange(CYCLES)) * PERIOD
+    starts = cycle_starts()
     vdd = float(np.max(waves["dout0"]))
-    bits = [measure.sample(time, waves[f"dout{k}"], starts + 785e-9) for k in range(3)]
+    bits = [measure.sample(time, waves[f"dout{k}"], starts + SAMPLE_DECISION) for k in range(3)]
     code = measure.dac_levels(bits, vdd)
-    u = measure.sample(time, waves["inp"] - waves["inn"], starts + 759e-9)
+    u = measure.sample(time, waves["inp"] - waves["inn"], starts + SAMPLE_INPUT)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     top.plot(time * 1e6, waves["outp"] - waves["outn"], linewidth=0.6)

@@ -3,19 +3,19 @@
 
 module dwa (
     input  logic       clk,      // phi1, rising edge
-    input  logic       clk2,     // phi2, rising edge
+    input  logic       dec,      // decision clock, rising between latch and phi2
     input  logic       rst_n,
     input  logic       en,
     input  logic       even,     // high in cycles where path A samples
     input  logic [2:0] therm,    // comparator outputs, thermometer code
-    output logic [2:0] sel,      // Cs1 elements to vrefp in this phi2, from its rising edge
+    output logic [2:0] sel,      // Cs1 elements to vrefp in this phi2, from the dec edge
     output logic [2:0] sel_d,    // transferring Cs2 path's elements to vrefp
     output logic       first     // transferring Cs2 path goes to vcm
 );
 
     logic [1:0] ptr_s1, ptr_a, ptr_b;
     logic [1:0] phase;     // 0 in reset, 1 in the first cycle after release, 2 afterwards
-    logic [2:0] decision;  // therm taken at phi2
+    logic [2:0] decision;  // therm taken at dec
     logic [1:0] count, count_now;
 
     function automatic logic [2:0] rotate(input logic [1:0] ones, input logic [1:0] ptr);
@@ -40,8 +40,9 @@ module dwa (
 
     // DECISION
     // The three comparators settle within a few ns of each other after the latch edge, so
-    // the code is taken once at phi2, and the DAC never sees the codes in between.
-    always_ff @(posedge clk2 or negedge rst_n) begin
+    // the code is taken once on dec, and the DAC never sees the codes in between. dec rises
+    // after the comparators resolve and early enough for the Cs1 levels to settle before phi2.
+    always_ff @(posedge dec or negedge rst_n) begin
         if (!rst_n) begin
             decision <= 3'b000;
             sel      <= 3'b000;

@@ -18,7 +18,7 @@ def synthetic_run(kick=0.3):
     """A record built from the difference-equation loop, held between sampling instants,
     with a large transition inside phi2 that sampling at the end of phi1 must not see."""
     design = DESIGN
-    starts = (1 + np.arange(loop.CYCLES)) * loop.PERIOD
+    starts = loop.cycle_starts()
     u = 0.45 * np.sin(2 * np.pi * 5e3 * (starts + loop.SAMPLE_INPUT))
     run = modulator.simulate(u, design["ratios_ideal_ota"])
     step = 0.17
@@ -59,6 +59,18 @@ def test_figures_of_a_known_record():
     assert result["shaped_error_dbfs"] < -70
     assert result["power_uw"] == pytest.approx(52.0, rel=1e-6)
     assert result["ota_end_phi1_rms_v"] == pytest.approx(np.sqrt(np.mean(run["w"] ** 2)), rel=1e-6)
+    assert result["decision_errors"] == 0
+
+
+def test_wrong_decision_is_counted():
+    # Raise dout2 through the decision sample of the first cycle that has two comparators high
+    # with an input well below the upper threshold.
+    waves, run, _ = synthetic_run()
+    cycle = next(n for n, count in enumerate(run["count"]) if count == 2 and run["y"][n] < 0.55)
+    start = loop.cycle_starts()[cycle]
+    inside = (waves["time"] > start + 760e-9) & (waves["time"] < start + 1050e-9)
+    waves["dout2"][inside] = VDD
+    assert loop.figures(waves, VDD)["decision_errors"] == 1
 
 
 def test_swapped_output_code_is_caught():

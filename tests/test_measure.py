@@ -117,3 +117,58 @@ def test_average_power_window_must_fit():
     time = np.linspace(0, 1, 11)
     with pytest.raises(ValueError):
         measure.average_power(time, time, 0.5, 1.5)
+
+
+def thermometer(levels):
+    """Comparator outputs for a number of comparators high in each cycle."""
+    return np.array([[VDD * (count > k) for count in levels] for k in range(3)])
+
+
+def test_decision_errors_known_answer():
+    # Thresholds at -0.17, 0 and +0.17 V: inputs well inside each interval give counts 0 to 3.
+    inputs = np.array([-0.30, -0.10, 0.05, 0.25])
+    assert measure.decision_errors(inputs, 0.17, thermometer([0, 1, 2, 3]), VDD, 2e-3) == 0
+    assert measure.decision_errors(inputs, 0.17, thermometer([0, 1, 1, 3]), VDD, 2e-3) == 1
+    assert measure.decision_errors(inputs, 0.17, thermometer([3, 2, 1, 0]), VDD, 2e-3) == 8
+
+
+def test_decision_errors_swapped_ladder_sign_is_caught():
+    inputs = np.array([-0.10, 0.10])
+    bits = thermometer([1, 2])
+    assert measure.decision_errors(inputs, 0.17, bits, VDD, 2e-3) == 0
+    assert measure.decision_errors(-inputs, 0.17, bits, VDD, 2e-3) == 2
+
+
+def test_decision_errors_band_in_either_order():
+    # One cycle 1 mV past the upper threshold with the wrong decision, one 5 mV past with the
+    # wrong decision: the band of 2 mV drops the first and keeps the second, in either order.
+    step = 0.17
+    near_far = np.array([step + 1e-3, step + 5e-3])
+    bits = thermometer([2, 2])
+    assert measure.decision_errors(near_far, step, bits, VDD, 2e-3) == 1
+    assert measure.decision_errors(near_far[::-1], step, bits[:, ::-1], VDD, 2e-3) == 1
+    assert measure.decision_errors(near_far, step, bits, VDD, 0.0) == 2
+    assert measure.decision_errors(near_far, step, bits, VDD, 10e-3) == 0
+
+
+def test_decision_errors_follow_the_ladder_each_cycle():
+    # The same input is above the threshold with a 0.16 V step and below it with 0.18 V.
+    bits = thermometer([3, 3])
+    assert measure.decision_errors(np.array([0.17, 0.17]), np.array([0.16, 0.18]), bits, VDD, 2e-3) == 1
+
+
+def test_decision_errors_refuse_bad_input():
+    inputs = np.array([0.0, 0.1])
+    bits = thermometer([1, 2])
+    with pytest.raises(ValueError):
+        measure.decision_errors(inputs, 0.17, bits[:, :1], VDD, 2e-3)
+    with pytest.raises(ValueError):
+        measure.decision_errors(inputs, 0.17, bits[:2], VDD, 2e-3)
+    with pytest.raises(ValueError):
+        measure.decision_errors(inputs, 0.0, bits, VDD, 2e-3)
+    with pytest.raises(ValueError):
+        measure.decision_errors(np.array([0.0, np.nan]), 0.17, bits, VDD, 2e-3)
+    with pytest.raises(ValueError):
+        measure.decision_errors(inputs, 0.17, np.where(bits > 0, 0.6, 0.0), VDD, 2e-3)
+    with pytest.raises(ValueError):
+        measure.decision_errors(np.array([]), 0.17, np.zeros((3, 0)), VDD, 2e-3)
