@@ -84,16 +84,16 @@ redge edge 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn) v(xdut.thp) v(xdut.thn)
+save v(xdut.outp) v(xdut.outn) v(xdut.xnet.sump) v(xdut.xnet.sumn) v(xdut.xnet.thp) v(xdut.xnet.thn)
 + v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(vdd) v(vrefp_source) v(vrefn_source) v(vcm_source)
 + i(vdd) i(vrp) i(vrn) i(vcms)
 run
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
-let sump = v(xdut.sump)
-let sumn = v(xdut.sumn)
-let thp = v(xdut.thp)
-let thn = v(xdut.thn)
+let sump = v(xdut.xnet.sump)
+let sumn = v(xdut.xnet.sumn)
+let thp = v(xdut.xnet.thp)
+let thn = v(xdut.xnet.thn)
 let inp = v(inp)
 let inn = v(inn)
 let dout0 = v(dout0)

@@ -4,7 +4,7 @@ OTA differential DC gain in its resonator, test mux off and on
 * and extracted capacitor bank and the switch resistances are what it sees. The gain is
 * differential output over differential input, both read at the OTA pins at 0.1 Hz,
 * where the capacitors and the anchors are open.
-.include $ROOT/benches/ota_load.spice
+.include $ROOT/cells/whasel.spice
 
 .subckt gaincfg vdd vcmref vrefpref vrefnref mux=0
 rcm vcmref vcm 50
@@ -42,7 +42,7 @@ rinn vin inn 200
 
 xload gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
 + phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
-+ test_en test_sel atest vdd 0 otaload
++ test_en test_sel atest dout0 dout1 dout2 dwa_clk dwa_dec vdd 0 whasel_network
 cpad atest 0 2p
 rpad atest 0 10meg
 

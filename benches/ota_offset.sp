@@ -4,7 +4,7 @@ OTA input offset in its resonator, one mismatch sample
 * feedback factor of one, so the differential output at the DC point is the OTA's input
 * offset times A/(1 + A), and the offset is minus the differential input there. A sample
 * off its DC point prints no offset, so the row fails.
-.include $ROOT/benches/ota_load.spice
+.include $ROOT/cells/whasel.spice
 
 .subckt offsetcfg vdd vcmref vrefpref vrefnref mux=0
 rcm vcmref vcm 50
@@ -42,7 +42,7 @@ rinn vin inn 200
 
 xload gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
 + phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
-+ test_en test_sel atest vdd 0 otaload
++ test_en test_sel atest dout0 dout1 dout2 dwa_clk dwa_dec vdd 0 whasel_network
 cpad atest 0 2p
 rpad atest 0 10meg
 

@@ -1,7 +1,7 @@
 OTA differential and common-mode loop gain in both clock phases, test mux off and on
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/benches/ota_load.spice
+.include @ROOT@/cells/whasel.spice
 
 * One copy of the modulator per configuration, at static phases: ph = 1 holds (Cf1, Cf2
 * and Cw sample the outputs), ph = 2 transfers (Cs1, Cs2, Cf1 and Cf2 load the summing
@@ -44,7 +44,7 @@ rinn vin inn 200
 
 xload gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
 + phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
-+ test_en test_sel atest vdd 0 otaload
++ test_en test_sel atest dout0 dout1 dout2 dwa_clk dwa_dec vdd 0 whasel_network
 cpad atest 0 2p
 rpad atest 0 10meg
 

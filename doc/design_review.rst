@@ -105,8 +105,9 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
        transistor row still passes and the model keeps the nominal ratios.
      - The model must take its capacitor ratios from a charge-transfer bench on the
        capbank with its switches, at each corner (extracted once the layout exists).
-     - ``benches/resonator_check.sp`` measures each path's charge against CI on the
-       schematic. Not built yet: the sign-off bench that hands the ratios to the model.
+     - ``capbank_ratios`` bench measures each path's charge against CI on the extracted
+       bank at every corner (``signoff/capbank.toml``). Not built yet: the model that
+       takes those ratios.
    * - S2
      - high
      - The DWA had no output that could put a Cs2 path at vcm, and a flag cleared on the
