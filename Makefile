@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/whasel.toml
 LOOP_RUN := build/signoff/whasel.sim.loop/spec/loop/tt
 
-.PHONY: setup test ntf loop dwa layout layout-png signoff clean
+.PHONY: setup test ntf loop loop-mismatch dwa layout layout-png signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,9 +15,13 @@ ntf:
 	$(PYTHON) -m model.ntf
 
 # 256-cycle loop on transistors at tt, its figures and a plot of the OTA output and the code
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m model.plot_loop $(LOOP_RUN)/loop_waves.txt doc/loop_tt.png
+
+# 256-cycle loop at ss_hot with three fixed mismatch seeds next to the nominal run, in parallel
+loop-mismatch: layout
+	signoff sim $(CONFIG) loop --corner ss_hot --samples 3 -j 4 --out build/loop-mismatch
 
 dwa:
 	$(PYTHON) benches/dwa.py

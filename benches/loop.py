@@ -1,6 +1,5 @@
 """Runs the 256-cycle loop deck on transistors at the corner that signoff sets and prints its figures."""
 
-import os
 import pathlib
 import subprocess
 import sys
@@ -8,6 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import bench_env  # noqa: E402
 from model import measure  # noqa: E402
 from model.loop_timing import (CYCLES, PERIOD, RELEASE, RESET_CYCLES, SAMPLE_COMPARATOR,  # noqa: E402
                                SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts)
@@ -18,14 +18,10 @@ from model.loop_timing import (CYCLES, PERIOD, RELEASE, RESET_CYCLES, SAMPLE_COM
 # taps is sized to cancel. 2 mV stays well below the 3 to 47 mV by which a step across the
 # regeneration moved a threshold.
 DECISION_BAND = 2e-3
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"loop: {name} is not set; run this bench through signoff")
-    return value
+    return bench_env.environment(name, "loop")
 
 
 def build_logic(folder):
@@ -35,9 +31,7 @@ def build_logic(folder):
 
 
 def write_spiceinit(folder):
-    models = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    bench_env.write_spiceinit(folder, "loop")
 
 
 def write_deck(folder, vdd):

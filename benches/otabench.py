@@ -1,22 +1,21 @@
 """Runs an OTA deck whose loop must be broken inside the OTA, on the netlist that signoff sets."""
 
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+sys.path.insert(0, str(ROOT))
+
+from benches import bench_env  # noqa: E402
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"otabench: {name} is not set; run this bench through signoff")
-    return value
+    return bench_env.environment(name, "otabench")
 
 
 def join_continuations(text):
@@ -63,12 +62,6 @@ def break_sink_gates(netlist, cell="ota", net="ctrl"):
     return "\n".join([" ".join(header)] + body + probe + [f".ends {cell}_cmbreak"]) + "\n", moved
 
 
-def write_spiceinit(folder):
-    models = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: otabench.py DECK")
@@ -83,7 +76,7 @@ def main(argv):
                          "@ROOT@": str(ROOT)}.items():
         deck = deck.replace(token, value)
     (folder / "deck.sp").write_text(deck)
-    write_spiceinit(folder)
+    bench_env.write_spiceinit(folder, "otabench")
 
     log = folder / "deck.log"
     with open(log, "w") as stream:

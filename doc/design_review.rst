@@ -126,3 +126,86 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
        gain it is given; the capbank takes the value for the OTA's measured gain.
      - ``tests/test_ntf.py`` (Calpha falls with gain and equals 2 - 2 cos(alpha) for an
        ideal OTA).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was read cell by cell and bench by bench, four of its
+benches were rerun at ss_cold and ff_hot with variants, and the system figures were
+recomputed with an independent toolbox and difference-equation model. Each finding below
+came with a failing case. The before and after figures are from ``signoff sim`` runs of
+the named bench on the schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The loop deck's trapezoidal integration at trtol 2 with a 50 ns step limit stopped
+       at a latch edge of cycle 158 at ss_cold. The comparator offset bench with the same
+       settings stopped at 63.3 us (cycle 40) and moved a threshold by 1.0 mV at tt
+       against a gear, reltol 1e-4 reference.
+     - Wire loads on the regenerating nodes (da, db, oa, ob, tails) and a bench source
+       whose breakpoints every 0.5 ns from 755.5 to 760 ns keep the step short while the
+       comparators integrate and regenerate. The threshold now agrees with the reference
+       within 0.25 mV at tt, ss_cold and ff_hot, and the ss_cold loop runs all 265 cycles.
+       trtol 7 was rejected: it still moved a threshold by 11 mV at ff_hot.
+     - ``loop`` bench at every corner; its ``decision_errors`` figure (decisions that
+       disagree with the comparator input sampled at 754 ns, outside a 2 mV band) and
+       row, with tests in ``tests/test_measure.py``. At ff_hot one decision still
+       disagrees (pending, see below).
+   * - D2
+     - high
+     - ota_stability, ota_gain and startup built their own capacitors and single-NMOS
+       switches, so a drawn capbank could never reach the phase-margin row.
+     - The analog top is split into the OTA and ``whasel_network`` (every other cell), and
+       the OTA benches load the OTA with that network at static phases. The common-mode
+       loop is broken inside the OTA's own netlist (schematic or extracted) by moving the
+       sink gates behind a probe (``benches/otabench.py``). Floating plates are held by
+       ``rshunt`` and by inductor anchors on the summing nodes and Miller plates only.
+     - ``ota_gain``, ``ota_stability``, ``ota_offset`` and ``startup`` on the extracted OTA
+       and bank. Worst phase margin 81.7 deg at tt and 74.1 deg at ff_hot (phase 2),
+       against 80.1 and 74.3 with the bench's own loads; ss_cold rose from 67.4 to 91.3.
+   * - D3
+     - medium
+     - sel was registered on phi2, so the Cs1 levels changed after the reference switches
+       closed. In two 48-cycle ss_hot runs, cycles 3 and 5 had phase-2 excursions of w of
+       92.8 and 97.8 mV.
+     - The DWA registers the decision on a bench phase ``dec`` at 775 ns, buffered in
+       clkbuf. The same cycles fell to 13.8 and 25.7 mV, and the median from 25.5 to
+       20.4 mV. The largest excursion left, 94.7 mV, comes at the start of a 0.39 V
+       transfer and does not depend on the clock.
+     - ``dwa`` testbench and ``flow`` (setup slack 5.30 ns, hold slack 0.12 ns, no route
+       violation) with the new clock; ``loop`` swing row at every corner.
+   * - D4
+     - medium
+     - comparator, switches, clkbuf and ladder had no wire loads and the summing nodes
+       6 fF; 80 fF more per summing node took the step to 159.4 mV.
+     - Floorplan wire loads on every schematic cell, the summing-node route at 20 fF, Cu
+       360 fF, Cw 857 fF and 500 fF tap capacitors. The quantizer bench starts its plates
+       and latches from initial conditions instead of ngspice's transient fallback.
+     - ``quantizer`` bench: 170.4, 170.8, 170.7 and 170.0 mV at tt, ss_cold, ss_hot and
+       ff_hot. Planted fault ``summer_route_load`` gives 157.6 to 158.3 mV and fails the
+       row at every corner.
+   * - D5
+     - low
+     - After reset release the output common mode reached 1.02 V at tt and 1.04 V at
+       ss_hot. The run starts from initial conditions with the OTA's internal nodes at
+       0 V, and two reset cycles were too few for the common mode to settle.
+     - Nine reset cycles, release at 14050 ns. At ss_cold the common mode is 0.605 V at
+       release and stays within 0.554 to 0.643 V afterwards. No OTA change was needed.
+     - ``loop`` bench (swing row from release); ``startup`` bench counts cycles to 30 mV
+       from the supply ramp, read at the end of each phase.
+   * - C1
+     - low
+     - Calpha = 0.0017 CI suited 66 dB of OTA gain; the OTA measures 71 to 76 dB.
+     - Calpha set for the median gain of 74 dB (0.00263 CI). The drawn square is 2.185 um
+       because the layout adds 0.42 fF of strap capacitance to CI and Cf2.
+     - ``capbank_ratios`` on the extracted bank: zero term 0.00263 at tt, 0.00261 at ss
+       and 0.00265 at ff_hot, inside its 0.0023 to 0.0028 row.

@@ -141,3 +141,60 @@ Capacitor bank layout
 - **Units left floating at the track ends.** The tracks were cut at the last lane drawn
   rather than the farthest one, so two units of the rightmost column floated and LVS
   failed. The cut now takes the farthest lane.
+
+Corners of the loop
+-------------------
+
+- **Loop stopped at a latch edge at ss_cold, and the solver moved comparator
+  thresholds.** The regenerating nodes (da, db, oa, ob and the tails) had no wire load, so
+  trapezoidal steps spanned the regeneration. They got floorplan wire loads, and a bench
+  source with breakpoints every 0.5 ns from 755.5 to 760 ns keeps the step short there.
+- **DAC level changed after phi2 closed the reference switches.** sel was registered on
+  phi2. The decision is now registered on a bench phase ``dec`` at 775 ns, buffered in
+  clkbuf.
+- **Quantizer operating point needed the transient fallback.** With every phase low the
+  summer plates float and the SR latches can hold either state. The bench starts the
+  plates at vcm and each latch in a reset state.
+- **Step margin lost to a realistic summing-node route.** The 20 fF route estimate, Cu
+  360 fF, Cw 857 fF and 500 fF taps keep the step at 170.0 mV or more.
+- **Output common mode at 1.02 V after release.** The run starts with the OTA's internal
+  nodes at 0 V, and at ss_cold the common mode needs about five cycles to come within
+  40 mV of vcm. Reset is held for nine cycles.
+- **One wrong decision at ff_hot (open).** The lower comparator decided high for inputs
+  0.15, 0.97 and 2.43 mV below its threshold, and low for one 5.69 mV below, so its
+  threshold in the loop sits 2.4 to 5.7 mV below its tap. In the quantizer bench, moving
+  the other two comparators' latch edge from 20 ns later to the same edge moves its
+  threshold by 4 mV (from +2.9 to -1.0 mV at ff_hot) with either solver setting, which
+  points to kickback on the shared summing node. The 2 mV band was kept, and the row is
+  pending.
+- **Loop run time doubled.** The latch-edge time points and wire loads raised the run to
+  about 423 time points a cycle, 55 to 63 CPU-minutes a corner on the schematic core.
+  KLU instead of the default sparse solver saved 4 % on the extracted core and was not
+  kept.
+
+OTA benches on the real cells
+-----------------------------
+
+- **No phase-2 operating point with the whole network.** The disconnected phase-1 Miller
+  plates float. The stability bench holds them at their phase-1 voltage with 1e12 H
+  inductors in phase 2 only.
+- **No operating point in some mismatch samples.** The quantizer's summing nodes float
+  while phi2e is low, and the comparators in reset left the DC solution undecided, and
+  with 1 Tohm of rshunt the other floating plates were held only by switch leakage. The
+  summing nodes got inductor anchors at vcm, and rshunt is 10 Gohm (under 0.12 nA at
+  1.2 V).
+- **Start-up counted edge kicks.** In the whole modulator the switch edges kick the output
+  common mode by more than 30 mV for a few ns every phase, so the last exit from the band
+  came at the end of the run (42 cycles at tt). The common mode is now read at the end of
+  phi1 and of phi2. At gear and reltol 1e-4 the 75 us run took 27 CPU-minutes; the bench
+  runs trapezoidal at reltol 1e-3 (about 5 minutes), because no comparator decides in it.
+- **Output common mode 45 to 50 mV above vcm at 1.32 V (open).** In the whole modulator at
+  ff_hot, ff_hot_wcs and ff_cold the output common mode settles at +50 mV at the end of
+  phi1 and +45 mV at the end of phi2, and the start-up bench never sees it within 30 mV.
+  The summing-node common mode sits 32 mV below vcm. Cf1 and Cf2 sample the output common
+  mode and return their bottom plates to vcm, so charge balance puts the summing nodes at
+  vcm - 0.68 (vout_cm - vcm), and the OTA's output common mode rises as its input common
+  mode falls. The two make a common-mode loop through the resonator that is close to
+  unity gain at 1.32 V. The OTA bench, whose anchors hold the input at vcm, sees only
+  -6 mV. The fix belongs in the OTA (less output common-mode shift per volt of input
+  common mode, or more CMFB gain), and it is not made yet.
