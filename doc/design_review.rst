@@ -48,7 +48,7 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
        circle.
      - rst_n resets the loop (CI shorted, Cf2 and Cs2 plates at vcm, pointers cleared);
        the first Cs2 transfer after release goes to vcm (the DWA's ``first``); release
-       at 1550 ns.
+       at 1550 ns, later moved to 14050 ns after nine reset cycles (D5).
      - ``loop`` bench runs from reset; ``dwa`` testbench checks ``first`` every cycle and
        asserts reset in mid-run. Not built yet: the model test of the reset kick.
    * - R5

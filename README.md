@@ -26,48 +26,81 @@ the resonator come from that script.
 
 ## Results
 
-All figures are from ngspice on the kit's devices with estimated wire loads (schematic),
-made by `signoff sim signoff/whasel.toml BENCH --corner CORNER`, one bench at one corner.
-Nothing is drawn or extracted yet, and the behavioural model is not built.
+Every figure below is from ngspice on the kit's devices. The OTA and the capacitor bank are
+drawn (`layout/ota.py`, `layout/capbank.py`) and their extracted netlists (Magic, C only)
+run in every bench; the other cells are schematics with estimated wire loads. The loop
+figures come from `signoff sim signoff/whasel.toml loop --corner tt,ss_cold,ss_hot,ff_hot`
+and the block figures from `signoff sim signoff/whasel.toml BENCH --corner CORNER`, one
+bench at one corner, or from the CI run named in the table's note. The behavioural model is
+not built, so nothing here comes from a model.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| OTA DC gain (dB) | >= 60 | 75.0 | 73.1 | 71.0 | 75.7 |
-| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 80.1 | 67.4 | 81.9 | 74.3 |
-| OTA common-mode phase margin (deg) | >= 45 | 101.7 | 117.8 | 106.6 | 91.5 |
-| Start-up to output CM within 30 mV (cycles) | <= 32 | 7 | 2 | 5 | 10 |
-| Quantizer step (mV) | >= 160 | 170.8 | 170.8 | 170.7 | 170.7 |
-| Comparator offset, 3 sigma of 30 samples (mV) | <= 40 | | 15.3 | | |
-| Loop in-band shaped error (dBFS) | <= -50 | -71.7 | no figure | -70.3 | -76.2 |
-| Loop raw OTA output peak (V diff) | <= 0.35 | 0.278 | no figure | 0.308 | 0.294 |
-| Loop overload ratio | <= 1 | 0.777 | no figure | 0.781 | 0.778 |
-| Power at 1.2 V (uW) | <= 80 (stretch 45) | 45.9 | | | |
-| DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | |
-| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 7.25, 0.117; 0 | | | |
+@TABLE@
 
-At ss_cold the 256-cycle run stops in ngspice with 'timestep too small' at the latch edge
-of cycle 158, after converting normally up to there, so the loop rows print no figure at
-that corner. The power figure counts vdd, the references and ibias; the DWA runs as RTL
-through d_cosim and its logic power is not included. The DWA slacks come from the stock
-OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
-5 % derate.
+The power figure counts vdd, the references and ibias; the DWA runs as RTL through d_cosim
+and its logic power is not included. The DWA slacks come from the stock OpenROAD flow at its
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+
+Two rows are not met, and both stand in `signoff/pending`:
+
+- **Start-up at ff_hot.** At 1.32 V the output common mode settles 45 to 50 mV above vcm
+  and never enters the 30 mV band. The summing nodes follow the output common mode through
+  Cf1 and Cf2 (charge balance puts them at vcm - 0.68 (vout_cm - vcm)), and the OTA's
+  output common mode rises as its input common mode falls, so the two form a common-mode
+  loop close to unity gain at 1.32 V. The OTA needs less output shift per volt of input
+  common mode or more CMFB gain.
+- **Decision errors at ff_hot.** @DECISION@
+
+@MISMATCH@
+
+### Drawn core
+
+| cell | area (um2) | wiring capacitance (fF) | DRC, LVS | figures on the extracted cell alone |
+|---|---|---|---|---|
+| ota | 24292 | 741 | 0 errors, match | open-loop gain 75.25, 73.30, 71.26, 76.13 dB at tt, ss_cold, ss_hot, ff_hot |
+| capbank | 116364 | 3254 | 0 errors, match | zero term 0.00263, 0.00261, 0.00261, 0.00265; Cf2A/Cf2B - 1 under 5e-9; Cs1/CI 0.6284, Cs2/CI 0.3142 |
+
+These come from `signoff run signoff/ota.toml` and `signoff run signoff/capbank.toml`. The
+input pair and the first-stage loads of the OTA are drawn as ABBA common centroids, mirrored
+about the OTA's axis. In the bank, Cf2A with Cf2B and Cs2A with Cs2B share one
+common-centroid block, CI and Cf1 are built of the same unit, and dummy columns close the
+array. With the kit's capacitor mismatch, a 30-sample run on the extracted bank at tt spread
+the zero term from 0.00179 to 0.00346 (sigma 12 %), outside the bank's nominal 0.0023 to
+0.0028; the model will carry that spread.
+
+![OTA layout](doc/ota_layout.png) ![Capacitor bank layout](doc/capbank_layout.png)
+
+### Crossed corners
+
+The short benches were run once at the crossed corners of `signoff/crossed.limits.toml`
+(`signoff sim signoff/crossed.toml BENCH --corner CORNER`), ff_hot_low being fast and hot at
+1.08 V:
+
+| bench | ss_cold_bcs | ff_hot_wcs | ff_hot_low | ff_cold |
+|---|---|---|---|---|
+| OTA DC gain (dB) | 73.1 | 75.7 | 72.4 | 77.9 |
+| OTA phase margin, differential, common mode (deg) | 90.3, 102.7 | 80.6, 95.7 | 75.0, 89.4 | 77.4, 93.6 |
+| Quantizer step (mV) | 170.0 | 170.7 | 169.9 | 170.0 |
+| Comparator threshold, no mismatch (mV) | -0.07 | -0.07 | -0.07 | -0.07 |
+| Start-up (cycles; common mode at the end, mV) | 1; 7.8 | never; 50.2 | 5; 8.5 | never; 49.1 |
+
+Start-up fails at ff_hot_wcs and ff_cold for the reason given above for ff_hot (every 1.32 V
+corner). `signoff/crossed.toml` keeps it as the row startup_crossed, pending, together with
+the quantizer step at every crossed corner.
 
 ![OTA output and output code, 256 cycles at tt](doc/loop_tt.png)
 
-The plot is made by `make loop` (`model/plot_loop.py`) from the tt run above: the raw
+The plot is made by `make loop` (`model/plot_loop.py`) from the tt run: the raw
 differential OTA output against the 0.35 V limit, and the DAC level of each decision
 against the -6 dBFS, 5 kHz input.
 
-The 256-cycle loop takes 25 to 34 minutes of CPU at each corner (tt 33.6 minutes), over
-the 15 minutes that the plan allowed, and is listed as open.
-
-Rows not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+@CPU@
 
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 (with
 XSPICE and d_cosim), Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME`,
-Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: only a
+KLayout's Python module (in `$PYTHON_EXE`, else `python3`), Magic and Netgen for the
+drawn cells' checks, Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: only a
 run that ends in `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failure is on the pending list.
 
@@ -78,12 +111,15 @@ make setup test     # Python packages, then the unit tests
 make signoff        # every bench at every corner, held to the specification
 ```
 
-`bash .ci/run` does both and then runs `signoff run` on each configuration in
-`signoff/`. Other targets:
+`bash .ci/run` does both, draws the core with `make layout`, and then runs `signoff run` on
+each configuration in `signoff/`. Other targets:
 
 | target | what it does |
 |---|---|
 | `make loop` | 256-cycle loop on transistors at tt, its figures and `doc/loop_tt.png` |
+| `make loop-mismatch` | the loop at ss_hot, nominal and three fixed mismatch seeds, in parallel |
+| `make layout` | GDS of the OTA and the capacitor bank into `build/gds/` |
+| `make layout-png` | the layout plots in `doc/` |
 | `make ntf` | NTF synthesis: alpha, poles, loop filter taps, capacitor ratios |
 | `make dwa` | the DWA's self-checking Icarus testbench |
 
@@ -91,11 +127,12 @@ make signoff        # every bench at every corner, held to the specification
 
 | path | content |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `whasel.spice` is the analog top |
+| `cells/` | one SPICE subcircuit a block; `whasel.spice` is the analog top and the network that loads the OTA |
+| `layout/` | one KLayout script a drawn cell (OTA, capacitor bank) |
 | `rtl/dwa.sv` | data-weighted averaging, three pointers and the first-transfer flag |
 | `benches/` | ngspice decks, the loop and logic command benches, the DWA testbench |
 | `model/` | NTF synthesis, difference-equation loop, measurements, plots |
 | `flow/dwa/` | stock OpenROAD flow set-up and timing script for the DWA |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements and the NTF; planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (whasel, ota, capbank, crossed), the locked limits and the pending list |
+| `tests/` | unit tests of the measurements, the NTF and the bench helpers; planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, plots |
