@@ -158,8 +158,8 @@ the named bench on the schematic unless the row says otherwise.
        trtol 7 was rejected: it still moved a threshold by 11 mV at ff_hot.
      - ``loop`` bench at every corner; its ``decision_errors`` figure (decisions that
        disagree with the comparator input sampled at 754 ns, outside a 2 mV band) and
-       row, with tests in ``tests/test_measure.py``. At ff_hot one decision still
-       disagrees (pending, see below).
+       row, with tests in ``tests/test_measure.py``. On the extracted core 2, 0, 1 and
+       2 decisions of 256 still disagree at tt, ss_cold, ss_hot and ff_hot (pending).
    * - D2
      - high
      - ota_stability, ota_gain and startup built their own capacitors and single-NMOS
@@ -170,7 +170,7 @@ the named bench on the schematic unless the row says otherwise.
        sink gates behind a probe (``benches/otabench.py``). Floating plates are held by
        ``rshunt`` and by inductor anchors on the summing nodes and Miller plates only.
      - ``ota_gain``, ``ota_stability``, ``ota_offset`` and ``startup`` on the extracted OTA
-       and bank. Worst phase margin 81.7 deg at tt and 74.1 deg at ff_hot (phase 2),
+       and bank. Worst phase margin 81.5 deg at tt and 74.1 deg at ff_hot (phase 2),
        against 80.1 and 74.3 with the bench's own loads; ss_cold rose from 67.4 to 91.3.
    * - D3
      - medium

@@ -165,10 +165,12 @@ Corners of the loop
   threshold in the loop sits 2.4 to 5.7 mV below its tap. In the quantizer bench, moving
   the other two comparators' latch edge from 20 ns later to the same edge moves its
   threshold by 4 mV (from +2.9 to -1.0 mV at ff_hot) with either solver setting, which
-  points to kickback on the shared summing node. The 2 mV band was kept, and the row is
-  pending.
+  points to kickback on the shared summing node. On the extracted core 2, 0, 1 and 2
+  decisions disagree at tt, ss_cold, ss_hot and ff_hot. The 2 mV band was kept, and the
+  row is pending.
 - **Loop run time doubled.** The latch-edge time points and wire loads raised the run to
-  about 423 time points a cycle, 55 to 63 CPU-minutes a corner on the schematic core.
+  about 423 time points a cycle, 55 to 63 CPU-minutes a corner on the schematic core and
+  about 80 on the extracted core.
   KLU instead of the default sparse solver saved 4 % on the extracted core and was not
   kept.
 

@@ -28,13 +28,27 @@ the resonator come from that script.
 
 Every figure below is from ngspice on the kit's devices. The OTA and the capacitor bank are
 drawn (`layout/ota.py`, `layout/capbank.py`) and their extracted netlists (Magic, C only)
-run in every bench; the other cells are schematics with estimated wire loads. The loop
-figures come from `signoff sim signoff/whasel.toml loop --corner tt,ss_cold,ss_hot,ff_hot`
-and the block figures from `signoff sim signoff/whasel.toml BENCH --corner CORNER`, one
-bench at one corner, or from the CI run named in the table's note. The behavioural model is
-not built, so nothing here comes from a model.
+run in every bench; the other cells are schematics with estimated wire loads. The table
+comes from one run of `bash .ci/run` on a clean clone (`signoff run signoff/whasel.toml`,
+every bench at every corner). The behavioural model is not built, so no figure here comes
+from a model.
 
-@TABLE@
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA DC gain, test mux off and on (dB) | >= 60 | 75.0 | 73.1 | 71.1 | 75.7 |
+| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 81.5 | 91.3 | 86.5 | 74.1 |
+| OTA common-mode phase margin (deg) | >= 45 | 97.9 | 113.0 | 102.4 | 88.4 |
+| OTA input offset, 3 sigma of 30 samples (mV) | within 6 (own row) | 1.24 | | 1.23 | |
+| Start-up to output CM within 30 mV (cycles) | <= 32 | 5 | 1 | 4 | never (CM +49 mV) |
+| Quantizer step (mV) | >= 160 | 170.4 | 170.8 | 170.7 | 170.0 |
+| Comparator offset, mean -+ 3 sigma of 30 samples (mV) | within 40 | | -14.8 to 13.7 | | |
+| Loop in-band shaped error (dBFS) | <= -50 | -68.4 | -68.1 | -68.7 | -70.6 |
+| Loop raw OTA output peak (V diff) | <= 0.35 | 0.287 | 0.295 | 0.308 | 0.283 |
+| Loop overload ratio | <= 1 | 0.773 | 0.817 | 0.765 | 0.783 |
+| Loop decisions against the sampled comparator input | 0 (own row) | 2 | 0 | 1 | 2 |
+| Power at 1.2 V (uW) | <= 80 (stretch 45) | 45.9 | | | |
+| DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | |
+| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 5.30, 0.123; 0 | | | |
 
 The power figure counts vdd, the references and ibias; the DWA runs as RTL through d_cosim
 and its logic power is not included. The DWA slacks come from the stock OpenROAD flow at its
@@ -48,9 +62,18 @@ Two rows are not met, and both stand in `signoff/pending`:
   output common mode rises as its input common mode falls, so the two form a common-mode
   loop close to unity gain at 1.32 V. The OTA needs less output shift per volt of input
   common mode or more CMFB gain.
-- **Decision errors at ff_hot.** @DECISION@
+- **Decision errors.** The loop bench counts decisions that disagree with the comparator
+  input sampled at 754 ns by more than 2 mV: 2, 0, 1 and 2 of 256 at tt, ss_cold, ss_hot and
+  ff_hot. On the schematic core the same run gave 0, 0, 0 and 1. In the quantizer bench the
+  lower comparator's threshold moves by about 4 mV with the timing of the other two
+  comparators' decisions, which points to kickback on the shared summing node. The 2 mV
+  band was set before this was seen and was kept. Every other loop row holds at every
+  corner with these decisions in the run.
 
-@MISMATCH@
+The loop at ss_hot with three fixed mismatch seeds (`make loop-mismatch`) was started, but
+its runs had not finished when these results were written, so no mismatch figure of the
+loop is recorded yet. The OTA input offset and the comparator offset rows above come from
+their own 30-sample runs.
 
 ### Drawn core
 
@@ -93,7 +116,9 @@ The plot is made by `make loop` (`model/plot_loop.py`) from the tt run: the raw
 differential OTA output against the 0.35 V limit, and the DAC level of each decision
 against the -6 dBFS, 5 kHz input.
 
-@CPU@
+The 256-cycle loop on the extracted core takes about 80 CPU-minutes a corner (estimated
+from the simulated time reached at a known CPU time; 52 minutes for 66 % of the run at tt),
+against a budget of 30. The whole CI run took @CIWALL@ on 8 cores. Both are listed as open.
 
 ## Running it
 
