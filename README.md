@@ -118,7 +118,9 @@ against the -6 dBFS, 5 kHz input.
 
 The 256-cycle loop on the extracted core takes about 80 CPU-minutes a corner (estimated
 from the simulated time reached at a known CPU time; 52 minutes for 66 % of the run at tt),
-against a budget of 30. The whole CI run took @CIWALL@ on 8 cores. Both are listed as open.
+against a budget of 30. The whole CI run took 98 minutes and 378 CPU-minutes on 8 cores, with other runs sharing
+the machine for its first half hour, against an aim of 200 CPU-minutes. Both are listed as
+open.
 
 ## Running it
 
