@@ -70,10 +70,25 @@ Two rows are not met, and both stand in `signoff/pending`:
   band was set before this was seen and was kept. Every other loop row holds at every
   corner with these decisions in the run.
 
-The loop at ss_hot with three fixed mismatch seeds (`make loop-mismatch`) was started, but
-its runs had not finished when these results were written, so no mismatch figure of the
-loop is recorded yet. The OTA input offset and the comparator offset rows above come from
-their own 30-sample runs.
+The loop at ss_hot with three fixed mismatch seeds (`make loop-mismatch`, extracted core)
+gave, against the nominal run:
+
+| figure | nominal | seeds 1, 2, 3 |
+|---|---|---|
+| raw OTA output peak (V diff) | 0.308 | 0.294 to 0.307 |
+| overload ratio | 0.765 | 0.741 to 0.849 |
+| decisions against the sampled comparator input | 1 | 2 to 11 |
+| in-band shaped error (dBFS) | -68.7 | -41.1, -41.7, -42.1 |
+| the same less the mean of v - u (dBFS) | -68.7 | -56.8, -60.8, -64.7 |
+
+Swing and overload hold with mismatch. The shaped error misses the -50 dBFS of the nominal
+row in every seed, and it is set by a DC offset: the mean of v - u is -4.69, +4.69 and
+-4.69 mV (two output steps in 256 samples), which fits the OTA's input offset (sigma
+0.41 mV) seen with the gain of 8.9 that an in-band zero pair gives at DC. Without its mean
+the error is -56.8 to -64.7 dBFS. The decision count with mismatch includes the comparator
+offsets (sigma 4.8 mV), because it measures against the ideal taps. These runs are records,
+and no row holds them. The figures were read from the runs' waveforms with
+`model/measure.py`.
 
 ### Drawn core
 
