@@ -83,7 +83,7 @@ gave, against the nominal run:
 
 Swing and overload hold with mismatch. The shaped error misses the -50 dBFS of the nominal
 row in every seed, and it is set by a DC offset: the mean of v - u is -4.69, +4.69 and
--4.69 mV (two output steps in 256 samples), which fits the OTA's input offset (sigma
+-4.69 mV (two output steps in 256 samples), which is consistent with the OTA's input offset (sigma
 0.41 mV) seen with the gain of 8.9 that an in-band zero pair gives at DC. Without its mean
 the error is -56.8 to -64.7 dBFS. The decision count with mismatch includes the comparator
 offsets (sigma 4.8 mV), because it measures against the ideal taps. These runs are records,
