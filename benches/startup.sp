@@ -14,7 +14,7 @@ bib vdd ibias i = 1u*min(1, v(vdd)/{vdd})
 
 * CLOCKS
 * The bench phases swing with the supply, 2 ns edges through 200 ohm. rst_n is released
-* at 1550 ns of the third cycle after the supply is final, in the gap after phi2.
+* at 14050 ns, in the gap after phi2, once two whole cycles have run at the final supply.
 vph1 ph1 0 pulse(0 1 0 2n 2n 758n 1562.5n)
 vph1e ph1e 0 pulse(0 1 0 2n 2n 748n 1562.5n)
 vph2 ph2 0 pulse(0 1 790n 2n 2n 748n 1562.5n)
