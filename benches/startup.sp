@@ -1,4 +1,4 @@
-OTA start-up from a supply ramp in the whole modulator with the clocks running
+OTA start-up from a supply ramp in the whole modulator, clocks running and loop closed
 .include $ROOT/cells/whasel.spice
 
 * SUPPLY, REFERENCES AND BIAS
@@ -34,18 +34,61 @@ rphi2e phi2es phi2e 200
 reven evens even 200
 rrst rsts rst_n 200
 
+* LATCH AND DEC
+vlat lt 0 pulse(0 1 755n 2n 2n 743n 1562.5n)
+vdc dc 0 pulse(0 1 775n 2n 2n 763n 1562.5n)
+blatch latchs 0 v = v(vdd)*v(lt)
+bdec decs 0 v = v(vdd)*v(dc)
+rlatch latchs latch 200
+rdec decs dec 200
+
+* DECISION REGISTERS
+* The loop is closed through the comparators so that the resonator stays in its linear
+* range. With one DAC code held, the open resonator integrated it until the outputs sat at
+* the rails, whose midpoint is 45 mV above vcm at 1.32 V. Bench-side track-and-holds stand
+* in for the DWA, whose rotation has no bearing on the common mode: sel takes the
+* thermometer code in a window after dec rises, and seld takes sel after phi1 rises.
+.model window sw vt=0.5 vh=0.1 ron=1k roff=1e12
+vwdec wdec 0 pulse(0 1 778n 1n 1n 2n 1562.5n)
+vwclk wclk 0 pulse(0 1 1n 1n 1n 2n 1562.5n)
+bd0 d0 0 v = v(dout0)
+bd1 d1 0 v = v(dout1)
+bd2 d2 0 v = v(dout2)
+sh0 d0 h0 wdec 0 window
+sh1 d1 h1 wdec 0 window
+sh2 d2 h2 wdec 0 window
+ch0 h0 0 100f
+ch1 h1 0 100f
+ch2 h2 0 100f
+bk0 k0 0 v = v(h0)
+bk1 k1 0 v = v(h1)
+bk2 k2 0 v = v(h2)
+shd0 k0 hd0 wclk 0 window
+shd1 k1 hd1 wclk 0 window
+shd2 k2 hd2 wclk 0 window
+chd0 hd0 0 100f
+chd1 hd1 0 100f
+chd2 hd2 0 100f
+bsel0 sel0s 0 v = 0.5*v(vdd)*(1 + tanh(50*(v(h0) - 0.5*v(vdd))))
+bsel1 sel1s 0 v = 0.5*v(vdd)*(1 + tanh(50*(v(h1) - 0.5*v(vdd))))
+bsel2 sel2s 0 v = 0.5*v(vdd)*(1 + tanh(50*(v(h2) - 0.5*v(vdd))))
+bseld0 seld0s 0 v = 0.5*v(vdd)*(1 + tanh(50*(v(hd0) - 0.5*v(vdd))))
+bseld1 seld1s 0 v = 0.5*v(vdd)*(1 + tanh(50*(v(hd1) - 0.5*v(vdd))))
+bseld2 seld2s 0 v = 0.5*v(vdd)*(1 + tanh(50*(v(hd2) - 0.5*v(vdd))))
+rsel0 sel0s sel0 200
+rsel1 sel1s sel1 200
+rsel2 sel2s sel2 200
+rseld0 seld0s seld0 200
+rseld1 seld1s seld1 200
+rseld2 seld2s seld2 200
+
+* The first Cs2 transfer after release carries no charge: first is held until the second
+* phi1 edge after release, as the DWA does.
+vfst fst 0 pwl(0 1 15626n 1 15628n 0)
+bfirst firsts 0 v = v(vdd)*v(fst)
+rfirst firsts first 200
+
 * STATIC INPUTS
-* Start-up concerns the OTA's common mode, so the comparators stay in reset and the DAC
-* holds one code (one element high): no logic acts in this run.
-rlatch 0 latch 200
-rdec 0 dec 200
-rsel0 vdd sel0 200
-rsel1 0 sel1 200
-rsel2 0 sel2 200
-rseld0 vdd seld0 200
-rseld1 0 seld1 200
-rseld2 0 seld2 200
-rfirst 0 first 200
 rten 0 test_en 200
 rtsel 0 test_sel 200
 rinp vcm inp 200
@@ -56,8 +99,8 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch dec even rs
 cpad atest 0 2p
 rpad atest 0 10meg
 
-* The comparators make no decision here, so the run takes the loop's trapezoidal
-* integration at reltol 1e-3, about five times faster than gear at 1e-4.
+* Start-up needs no accurate decision, so the run takes trapezoidal integration at
+* reltol 1e-3, about five times faster than gear at 1e-4.
 .option method=trap reltol=1e-3
 .ic v(vdd)=0
 .save v(xdut.outp) v(xdut.outn) v(vcm)

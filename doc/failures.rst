@@ -189,14 +189,15 @@ OTA benches on the real cells
   common mode by more than 30 mV for a few ns every phase, so the last exit from the band
   came at the end of the run (42 cycles at tt). The common mode is now read at the end of
   phi1 and of phi2. At gear and reltol 1e-4 the 75 us run took 27 CPU-minutes; the bench
-  runs trapezoidal at reltol 1e-3 (about 5 minutes), because no comparator decides in it.
-- **Output common mode 45 to 50 mV above vcm at 1.32 V (open).** In the whole modulator at
-  ff_hot, ff_hot_wcs and ff_cold the output common mode settles at +50 mV at the end of
-  phi1 and +45 mV at the end of phi2, and the start-up bench never sees it within 30 mV.
-  The summing-node common mode sits 32 mV below vcm. Cf1 and Cf2 sample the output common
-  mode and return their bottom plates to vcm, so charge balance puts the summing nodes at
-  vcm - 0.68 (vout_cm - vcm), and the OTA's output common mode rises as its input common
-  mode falls. The two make a common-mode loop through the resonator that is close to
-  unity gain at 1.32 V. The OTA bench, whose anchors hold the input at vcm, sees only
-  -6 mV. The fix belongs in the OTA (less output common-mode shift per volt of input
-  common mode, or more CMFB gain), and it is not made yet.
+  runs trapezoidal at reltol 1e-3 (about 5 minutes), because start-up needs no accurate
+  decision.
+- **Output common mode 45 to 50 mV above vcm at 1.32 V.** At ff_hot, ff_hot_wcs and ff_cold
+  the start-up bench never saw the common mode within 30 mV (+49 mV at the end). The bench
+  held one DAC code with the comparators in reset, so the open resonator integrated that
+  code until the outputs sat at the rails (outp at 1.29 V and outn near 0 V at ff_hot). At
+  1.32 V the rails' midpoint is 45 to 50 mV above the 0.6 V vcm, while at 1.2 and 1.08 V it
+  happened to fall inside the band. A DC sweep of the OTA alone with an ideal CMFB moved the
+  output common mode by 0.01 V per volt of input common mode (-5 mV at ff_hot, 1.32 V),
+  which ruled out a common-mode loop through the resonator. The bench now closes the loop
+  through the comparators, with bench-side track-and-holds in place of the DWA, and the
+  OTA stays in its linear range.
