@@ -75,10 +75,12 @@ redge edge 0 1meg
 
 * SOLVER
 * XSPICE sets trtol for the whole circuit from xtrtol, 1 unless told otherwise. Trapezoidal
-* integration at trtol 2 and reltol 1e-3, with a 50 ns step limit, takes about 420 time
-* points a cycle. At trtol 7 a lone comparator's threshold moved by 11 mV at ff_hot even
-* with the latch-edge points.
-.option xtrtol=2 reltol=1e-3 method=trap
+* integration at trtol 4 and reltol 1e-3, with a 50 ns step limit, takes about 320 time
+* points a cycle, a quarter fewer Newton iterations than at trtol 2 with the same decisions
+* and the sampled OTA output within 0.5 mV over 24 cycles at tt and ss_cold. At trtol 5 the
+* OTA output drifted by 7 mV in 24 cycles, and at trtol 7 a lone comparator's threshold moved
+* by 11 mV at ff_hot even with the latch-edge points.
+.option xtrtol=4 reltol=1e-3 method=trap
 .tran 1n @TSTOP@ 0 50n uic
 
 .control

@@ -160,19 +160,47 @@ Corners of the loop
 - **Output common mode at 1.02 V after release.** The run starts with the OTA's internal
   nodes at 0 V, and at ss_cold the common mode needs about five cycles to come within
   40 mV of vcm. Reset is held for nine cycles.
-- **One wrong decision at ff_hot (open).** The lower comparator decided high for inputs
-  0.15, 0.97 and 2.43 mV below its threshold, and low for one 5.69 mV below, so its
-  threshold in the loop sits 2.4 to 5.7 mV below its tap. In the quantizer bench, moving
-  the other two comparators' latch edge from 20 ns later to the same edge moves its
-  threshold by 4 mV (from +2.9 to -1.0 mV at ff_hot) with either solver setting, which
-  points to kickback on the shared summing node. On the extracted core 2, 0, 1 and 2
-  decisions disagree at tt, ss_cold, ss_hot and ff_hot. The 2 mV band was kept, and the
-  row is pending.
+- **Thresholds moved by the other comparators' decisions (open).** In the loop the lower
+  comparator decided high for inputs 0.15, 0.97 and 2.43 mV below its threshold and low for
+  one 5.69 mV below, and on the extracted core 2, 0, 1 and 2 decisions of 256 disagree with
+  the sampled input by more than 2 mV at tt, ss_cold, ss_hot and ff_hot. A threshold deck
+  (summer, ladder and the three comparators, the lower one's input ramped in 0.1 mV steps)
+  measures the shift F of its threshold when the other two latch 20 ns later instead of on
+  the same edge: 4.7, 7.2, 4.8 and 4.8 mV at tt, ss_cold, ss_hot and ff_hot, the same with
+  gear. The threshold follows the common mode of the summing node against the taps by
+  0.45 mV per mV, because each switched tail's current follows the common mode of its pair,
+  and the other comparators' input devices pull that common mode as they enter triode.
+  Attempts, with F at tt:
+
+  - input pairs 6/0.8 um at the same area: 4.0 mV;
+  - weaker tails (L of 3 and 6 um): 4.5 and 4.9 mV;
+  - cross-coupled dummy devices on the opposite drains: 5.8 and 6.6 mV, worse;
+  - mirrored sinks under the tail switches: 3.3 mV (4.9 at ss_cold);
+  - pairs crossed so that each works against a tap at the outer thresholds, switched tails:
+    3.1 mV;
+  - crossed pairs over mirrored sinks of 4 uA: 1.8 mV (3.0 at ss_cold);
+  - crossed pairs of 1.5/1.2 um over mirrored sinks from a local reference in each
+    comparator, with the ladder's middle segments lengthened for the smaller gate load:
+    about 1 mV at every corner in the threshold deck.
+
+  The last one has not been run in the 256-cycle loop, nor with the quantizer fault, so it
+  is not in the cells yet, and the row stays pending with the figures above.
 - **Loop run time doubled.** The latch-edge time points and wire loads raised the run to
   about 423 time points a cycle, 55 to 63 CPU-minutes a corner on the schematic core and
-  about 80 on the extracted core.
-  KLU instead of the default sparse solver saved 4 % on the extracted core and was not
-  kept.
+  about 80 on the extracted core. On 24-cycle runs at tt the clock edges cost 25 to 40
+  points each, because ngspice cuts the step to a tenth after every ramp end, and 122 of
+  545 tried points a cycle were rejected on truncation error. Attempts:
+
+  - KLU instead of the default sparse solver: 4 % faster, not kept;
+  - no latch-edge time points: 0.8 % fewer iterations, not kept;
+  - clock sources without breakpoints at the ramp ends: 8 % fewer iterations, but the OTA
+    output drifted by 5.7 mV in 24 cycles, not kept;
+  - trtol 7: 42 % fewer iterations, but the middle comparator decided the wrong way over a
+    2 mV ramp at ff_hot, not kept;
+  - trtol 5: 30 % fewer, but the OTA output drifted by 7 mV in 24 cycles, not kept;
+  - trtol 4: 24 to 29 % fewer at tt and ss_cold, no decision moved, the OTA output within
+    0.44 mV of trtol 2, and every comparator flipped at the same input in the threshold deck
+    at ff_hot. Kept, which gives about 51 CPU-minutes a corner, still over the budget of 30.
 
 OTA benches on the real cells
 -----------------------------
