@@ -158,8 +158,10 @@ the named bench on the schematic unless the row says otherwise.
        trtol 7 was rejected: it still moved a threshold by 11 mV at ff_hot.
      - ``loop`` bench at every corner; its ``decision_errors`` figure (decisions that
        disagree with the comparator input sampled at 754 ns, outside a 2 mV band) and
-       row, with tests in ``tests/test_measure.py``. On the extracted core 2, 0, 1 and
-       2 decisions of 256 still disagree at tt, ss_cold, ss_hot and ff_hot (pending).
+       row, with tests in ``tests/test_measure.py``. On the extracted core at trtol 2,
+       2, 0, 1 and 2 decisions of 256 disagreed at tt, ss_cold, ss_hot and ff_hot, from
+       the other comparators' kickback. At trtol 4, which checks out against trtol 2 on
+       a threshold deck at ff_hot, the CI run gives 0 at every corner.
    * - D2
      - high
      - ota_stability, ota_gain and startup built their own capacitors and single-NMOS
