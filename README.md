@@ -119,7 +119,8 @@ Start-up first failed at ff_hot_wcs and ff_cold, and at ff_hot, with the common 
 rails, whose midpoint sits that far above vcm at 1.32 V. The bench now closes the loop
 through the comparators. `signoff/crossed.toml` keeps start-up as the row startup_crossed,
 together with the quantizer step at every crossed corner. The start-up figures above are
-from `signoff sim signoff/crossed.toml startup` at each corner.
+from `signoff sim signoff/crossed.toml startup` at each corner, and the CI run of 9cd45b5
+gave the same cycle counts (crossed: SIGNOFF PASS).
 
 ![OTA output and output code, 256 cycles at tt](doc/loop_tt.png)
 
@@ -129,7 +130,8 @@ against the -6 dBFS, 5 kHz input.
 
 The 256-cycle loop on the extracted core took 51 to 57 CPU-minutes a corner in that run
 (read from the processes' CPU time; 54 to 60 minutes of wall time with other runs sharing
-the machine), against a budget of 30. It is listed as open.
+the machine), against a budget of 30. The whole CI run took 86 minutes and 322 CPU-minutes
+on 8 cores, against an aim of 200 CPU-minutes. Both are listed as open.
 
 ## Running it
 
