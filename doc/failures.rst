@@ -162,8 +162,8 @@ Corners of the loop
   40 mV of vcm. Reset is held for nine cycles.
 - **Thresholds moved by the other comparators' decisions.** In the loop the lower
   comparator decided high for inputs 0.15, 0.97 and 2.43 mV below its threshold and low for
-  one 5.69 mV below, and on the extracted core 2, 0, 1 and 2 decisions of 256 disagree with
-  the sampled input by more than 2 mV at tt, ss_cold, ss_hot and ff_hot. A threshold deck
+  one 5.69 mV below, and on the extracted core 2, 0, 1 and 2 decisions of 256 disagreed with
+  the sampled input by more than 2 mV at tt, ss_cold, ss_hot and ff_hot at trtol 2. A threshold deck
   (summer, ladder and the three comparators, the lower one's input ramped in 0.1 mV steps)
   measures the shift F of its threshold when the other two latch 20 ns later instead of on
   the same edge: 4.7, 7.2, 4.8 and 4.8 mV at tt, ss_cold, ss_hot and ff_hot, the same with
