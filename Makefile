@@ -17,7 +17,7 @@ ntf:
 # 256-cycle loop on transistors at tt, its figures and a plot of the OTA output and the code
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m model.plot_loop $(LOOP_RUN)/loop_waves.txt doc/loop_tt.png
+	$(PYTHON) -m benches.plot_loop $(LOOP_RUN)/loop_waves.txt doc/loop_tt.png
 
 # 256-cycle loop at ss_hot with three fixed mismatch seeds next to the nominal run, in parallel
 loop-mismatch: layout

@@ -107,6 +107,27 @@ let cs2a_n = -(qp(v(qtan), 8) + qp(v(qtan), 9) + qp(v(qtan), 10))/ci_n
 let cs2b_p = (qp(v(qtbp), 11) + qp(v(qtbp), 12) + qp(v(qtbp), 13))/ci_p
 let cs2b_n = -(qp(v(qtbn), 11) + qp(v(qtbn), 12) + qp(v(qtbn), 13))/ci_n
 
+* ELEMENT RATIOS
+* The behavioural model takes each DAC element on its own.
+let cs1_0_p = qp(v(qt1p), 5)/ci_p
+let cs2a_0_p = qp(v(qtap), 8)/ci_p
+let cs2b_0_p = qp(v(qtbp), 11)/ci_p
+let cs1_1_p = qp(v(qt1p), 6)/ci_p
+let cs2a_1_p = qp(v(qtap), 9)/ci_p
+let cs2b_1_p = qp(v(qtbp), 12)/ci_p
+let cs1_2_p = qp(v(qt1p), 7)/ci_p
+let cs2a_2_p = qp(v(qtap), 10)/ci_p
+let cs2b_2_p = qp(v(qtbp), 13)/ci_p
+let cs1_0_n = -qp(v(qt1n), 5)/ci_n
+let cs2a_0_n = -qp(v(qtan), 8)/ci_n
+let cs2b_0_n = -qp(v(qtbn), 11)/ci_n
+let cs1_1_n = -qp(v(qt1n), 6)/ci_n
+let cs2a_1_n = -qp(v(qtan), 9)/ci_n
+let cs2b_1_n = -qp(v(qtbn), 12)/ci_n
+let cs1_2_n = -qp(v(qt1n), 7)/ci_n
+let cs2a_2_n = -qp(v(qtan), 10)/ci_n
+let cs2b_2_n = -qp(v(qtbn), 13)/ci_n
+
 * ZERO TERM AND PATH MISMATCH
 let zero_a_p = cf2a_p - cf1_p
 let zero_b_p = cf2b_p - cf1_p
@@ -138,6 +159,24 @@ echo "zero_a_n = $&zero_a_n"
 echo "zero_b_n = $&zero_b_n"
 echo "mismatch_p = $&mismatch_p"
 echo "mismatch_n = $&mismatch_n"
+echo "cs1_0_p = $&cs1_0_p"
+echo "cs1_0_n = $&cs1_0_n"
+echo "cs1_1_p = $&cs1_1_p"
+echo "cs1_1_n = $&cs1_1_n"
+echo "cs1_2_p = $&cs1_2_p"
+echo "cs1_2_n = $&cs1_2_n"
+echo "cs2a_0_p = $&cs2a_0_p"
+echo "cs2a_0_n = $&cs2a_0_n"
+echo "cs2a_1_p = $&cs2a_1_p"
+echo "cs2a_1_n = $&cs2a_1_n"
+echo "cs2a_2_p = $&cs2a_2_p"
+echo "cs2a_2_n = $&cs2a_2_n"
+echo "cs2b_0_p = $&cs2b_0_p"
+echo "cs2b_0_n = $&cs2b_0_n"
+echo "cs2b_1_p = $&cs2b_1_p"
+echo "cs2b_1_n = $&cs2b_1_n"
+echo "cs2b_2_p = $&cs2b_2_p"
+echo "cs2b_2_n = $&cs2b_2_n"
 
 * ROW FIGURES
 * Each name is printed once per path and side, and each value is judged.

@@ -4,13 +4,15 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import bench_env  # noqa: E402
-from model import measure  # noqa: E402
-from model.loop_timing import (CYCLES, PERIOD, RELEASE, RESET_CYCLES, SAMPLE_COMPARATOR,  # noqa: E402
-                               SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts)
+from benches import bench_env, blocks, measure  # noqa: E402
+from benches.loop_timing import (CYCLES, PERIOD, RELEASE, RESET_CYCLES, SAMPLE_COMPARATOR,  # noqa: E402
+                                 SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts)
+from model import behaviour  # noqa: E402
 
 # A decision counts as wrong only when its input lies more than this from the threshold. With
 # no mismatch drawn, a lone comparator's threshold under the loop's solver settings agrees with
@@ -46,12 +48,23 @@ def write_deck(folder, vdd):
     return path
 
 
-def figures(waves, vdd):
+def rms_ratio(u, w, params):
+    """Model over transistor rms of the differential OTA output at the end of phi1, from the same
+    input samples and the same reset state, with the thermal noise left out as in the transient."""
+    model = behaviour.simulate(u, params, dwa=True, noise_seed=None)["w"]
+    w = np.asarray(w, dtype=float)
+    if len(model) != len(w) or not np.any(w):
+        raise ValueError("need one nonzero transistor sample per model cycle")
+    return float(np.sqrt(np.mean(model ** 2)) / np.sqrt(np.mean(w ** 2)))
+
+
+def figures(waves, vdd, params):
     time = waves["time"]
     starts = cycle_starts()
     differential = waves["outp"] - waves["outn"]
 
     u = measure.sample(time, waves["inp"] - waves["inn"], starts + SAMPLE_INPUT)
+    w = measure.sample(time, differential, starts + SAMPLE_INPUT)
     bits = [measure.sample(time, waves[f"dout{k}"], starts + SAMPLE_DECISION) for k in range(3)]
     v = measure.dac_levels(bits, vdd)
     comparator = measure.sample(time, waves["sump"] - waves["sumn"], starts + SAMPLE_COMPARATOR)
@@ -63,19 +76,20 @@ def figures(waves, vdd):
                 for name in ("p_vdd", "p_vrefp", "p_vrefn", "p_vcm"))
     return {
         "ota_peak_v": measure.peak_magnitude(time, differential, RELEASE),
-        "overload_ratio": measure.overload_ratio(comparator, float(measure.np.mean(ladder))),
+        "overload_ratio": measure.overload_ratio(comparator, float(np.mean(ladder))),
         "shaped_error_dbfs": measure.shaped_error_dbfs(v, u),
         "decision_errors": errors,
         "power_uw": power * 1e6,
-        "ladder_step_mv": float(measure.np.mean(ladder)) * 1e3,
-        "ota_end_phi1_rms_v": float(measure.np.sqrt(measure.np.mean(
-            measure.sample(time, differential, starts + SAMPLE_INPUT) ** 2))),
+        "ladder_step_mv": float(np.mean(ladder)) * 1e3,
+        "ota_end_phi1_rms_v": float(np.sqrt(np.mean(w ** 2))),
+        "rms_ratio": rms_ratio(u, w, params),
     }
 
 
 def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
+    params = blocks.parameters(folder / "blocks", noise=False)
     build_logic(folder)
     write_spiceinit(folder)
     deck = write_deck(folder, vdd)
@@ -84,7 +98,7 @@ def main():
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SystemExit(f"loop: ngspice exited with {result.returncode}; see {folder / 'loop.log'}")
-    for name, value in figures(measure.read_waveforms(folder / "loop_waves.txt"), vdd).items():
+    for name, value in figures(measure.read_waveforms(folder / "loop_waves.txt"), vdd, params).items():
         print(f"{name} = {value:.6g}")
     return 0
 

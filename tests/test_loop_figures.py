@@ -4,13 +4,15 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import measure, modulator, ntf
+from benches import measure
+from model import behaviour, modulator, ntf
 
 SPEC = importlib.util.spec_from_file_location("loop", pathlib.Path(__file__).parent.parent / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 VDD = 1.2
+IDEAL = behaviour.load_params(pathlib.Path(__file__).parent / "cases" / "model_params_ideal.json")
 DESIGN = ntf.synthesise()
 
 
@@ -52,7 +54,7 @@ def synthetic_run(kick=0.3):
 
 def test_figures_of_a_known_record():
     waves, run, u = synthetic_run()
-    result = loop.figures(waves, VDD)
+    result = loop.figures(waves, VDD, IDEAL)
     assert result["ota_peak_v"] == pytest.approx(np.max(np.abs(run["w"][1:] + 0.3)), rel=1e-6)
     assert result["overload_ratio"] == pytest.approx(np.max(np.abs(run["y"])) / 1.2, rel=1e-6)
     assert result["shaped_error_dbfs"] == pytest.approx(measure.shaped_error_dbfs(run["v"], u), abs=1e-9)
@@ -60,6 +62,26 @@ def test_figures_of_a_known_record():
     assert result["power_uw"] == pytest.approx(52.0, rel=1e-6)
     assert result["ota_end_phi1_rms_v"] == pytest.approx(np.sqrt(np.mean(run["w"] ** 2)), rel=1e-6)
     assert result["decision_errors"] == 0
+    assert result["rms_ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_rms_ratio_is_model_over_transistor():
+    # The phase-2 kick of 0.3 V lies between the sampling instants and must not count.
+    waves, _, _ = synthetic_run(kick=0.3)
+    quiet, _, _ = synthetic_run(kick=0.0)
+    assert loop.figures(waves, VDD, IDEAL)["rms_ratio"] == pytest.approx(
+        loop.figures(quiet, VDD, IDEAL)["rms_ratio"], abs=1e-9)
+    for name in ("outp", "outn"):
+        waves[name] = 0.6 + 2.0 * (waves[name] - 0.6)
+    assert loop.figures(waves, VDD, IDEAL)["rms_ratio"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_rms_ratio_of_a_silent_output_fails():
+    waves, _, _ = synthetic_run()
+    waves["outp"] = np.full_like(waves["outp"], 0.6)
+    waves["outn"] = np.full_like(waves["outn"], 0.6)
+    with pytest.raises(ValueError):
+        loop.figures(waves, VDD, IDEAL)
 
 
 def test_wrong_decision_is_counted():
@@ -70,24 +92,24 @@ def test_wrong_decision_is_counted():
     start = loop.cycle_starts()[cycle]
     inside = (waves["time"] > start + 760e-9) & (waves["time"] < start + 1050e-9)
     waves["dout2"][inside] = VDD
-    assert loop.figures(waves, VDD)["decision_errors"] == 1
+    assert loop.figures(waves, VDD, IDEAL)["decision_errors"] == 1
 
 
 def test_swapped_output_code_is_caught():
     waves, _, _ = synthetic_run()
     waves["dout0"], waves["dout2"] = waves["dout2"].copy(), waves["dout0"].copy()
     with pytest.raises(ValueError):
-        loop.figures(waves, VDD)
+        loop.figures(waves, VDD, IDEAL)
 
 
 def test_inverted_input_shows_no_shaping():
     waves, _, _ = synthetic_run()
     waves["inp"], waves["inn"] = waves["inn"].copy(), waves["inp"].copy()
-    assert loop.figures(waves, VDD)["shaped_error_dbfs"] > -20
+    assert loop.figures(waves, VDD, IDEAL)["shaped_error_dbfs"] > -20
 
 
 def test_short_record_fails():
     waves, _, _ = synthetic_run()
     cut = waves["time"] < 100e-6
     with pytest.raises(ValueError):
-        loop.figures({name: values[cut] for name, values in waves.items()}, VDD)
+        loop.figures({name: values[cut] for name, values in waves.items()}, VDD, IDEAL)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 VDD = 1.2
 

@@ -8,13 +8,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model import measure  # noqa: E402
-from model.loop_timing import SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.loop_timing import SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts  # noqa: E402
 
 
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: python3 -m model.plot_loop WAVES.txt OUT.png")
+        raise SystemExit("usage: python3 -m benches.plot_loop WAVES.txt OUT.png")
     waves = measure.read_waveforms(argv[1])
     time = waves["time"]
     starts = cycle_starts()

@@ -81,7 +81,7 @@ row in every seed, and it is set by a DC offset: the mean of v - u is -4.69, +4.
 the error is -56.8 to -64.7 dBFS. The decision count with mismatch includes the comparator
 offsets (sigma 4.8 mV), because it measures against the ideal taps. These runs are records,
 and no row holds them. The figures were read from the runs' waveforms with
-`model/measure.py`.
+`benches/measure.py`.
 
 ### Drawn core
 
@@ -124,7 +124,7 @@ gave the same cycle counts (crossed: SIGNOFF PASS).
 
 ![OTA output and output code, 256 cycles at tt](doc/loop_tt.png)
 
-The plot is made by `make loop` (`model/plot_loop.py`) from the tt run: the raw
+The plot is made by `make loop` (`benches/plot_loop.py`) from the tt run: the raw
 differential OTA output against the 0.35 V limit, and the DAC level of each decision
 against the -6 dBFS, 5 kHz input.
 
