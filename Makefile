@@ -2,8 +2,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/whasel.toml
 LOOP_RUN := build/signoff/whasel.sim.loop/spec/loop/tt
+MODEL_RUN := build/signoff/whasel.sim.model/spec/model/tt
+STABILITY_RUN := build/signoff/whasel.sim.ota_stability/spec/ota_stability/tt
 
-.PHONY: setup test ntf loop loop-mismatch dwa layout layout-png signoff clean
+.PHONY: setup test ntf model model-plots stability-plot power-plot plots loop loop-mismatch dwa layout layout-png signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -13,6 +15,25 @@ test:
 
 ntf:
 	$(PYTHON) -m model.ntf
+
+# Block runs at tt on the extracted core, then the model's figures
+model: layout
+	signoff sim $(CONFIG) model --corner tt
+
+# NTF, spectrum with DWA on and off, and SNDR against amplitude, from the tt model run
+model-plots: model
+	$(PYTHON) -m model.plots $(MODEL_RUN)/model_parameters.json doc
+
+# Loop gain of the extracted OTA in both phases at tt
+stability-plot: layout
+	signoff sim $(CONFIG) ota_stability --corner tt
+	$(PYTHON) -m benches.plot_runs loop-gain $(STABILITY_RUN)/loop_gain.txt doc/ota_loop_gain.png
+
+# Power by supply from the tt loop run
+power-plot: loop
+	$(PYTHON) -m benches.plot_runs power $(LOOP_RUN)/loop_waves.txt doc/power_tt.png
+
+plots: model-plots stability-plot power-plot layout-png
 
 # 256-cycle loop on transistors at tt, its figures and a plot of the OTA output and the code
 loop: layout

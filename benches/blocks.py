@@ -15,6 +15,7 @@ from benches import bench_env  # noqa: E402
 from benches import measure  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 # The summing node's own capacitance over CI, from the extracted OTA input pair and the
 # bank's top-plate wiring. It enters only as (1 + cpar)/A, under 1e-5 of the zero term.
@@ -107,7 +108,8 @@ def run_deck(deck, folder, tokens=None):
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    errors = [line for line in output.splitlines() if "rror" in line and "OSDI(debug)" not in line]
+    errors = [line for line in output.splitlines()
+              if ERROR.search(line) and not FIGURE.match(line) and "OSDI(debug)" not in line]
     if result.returncode != 0 or errors:
         raise SystemExit(f"blocks: {deck} failed ({result.returncode}): {errors[:5]}; see {log}")
     return parse(output, deck)
@@ -152,6 +154,14 @@ def comparator_offsets(folder):
     return [threshold - centre for threshold, centre in zip(thresholds, CENTRES)]
 
 
+def phase2_noise(figures, deck="ota_noise.sp"):
+    """Variance across CI from .noise, trusted only if the kit's rppd shows its 4kTR there."""
+    ratio = one(figures, "rppd_noise_ratio", deck)
+    if not 0.9 < ratio < 1.1:
+        raise SystemExit(f"blocks: rppd noise is {ratio:.3g} of 4kTR in .noise, so the noise figure is not trusted")
+    return one(figures, "phase2_noise_v2", deck)
+
+
 def parameters(folder, noise=True):
     """Every model parameter from block runs in FOLDER; without noise the noise deck is not run."""
     bank = run_deck("capbank_ratios.sp", folder)
@@ -162,7 +172,7 @@ def parameters(folder, noise=True):
         "cpar": CPAR,
         "ota_gain_db": one(gain, "dc_gain_db", "ota_gain.sp"),
         "settling_error": one(settling, "settling_error", "ota_settling.sp"),
-        "phase2_noise_v2": one(run_deck("ota_noise.sp", folder), "phase2_noise_v2", "ota_noise.sp") if noise else 0.0,
+        "phase2_noise_v2": phase2_noise(run_deck("ota_noise.sp", folder)) if noise else 0.0,
         "temperature_c": float(environment("SIGNOFF_TEMP")),
         "comparator_offsets_v": comparator_offsets(folder),
     })

@@ -4,11 +4,18 @@ OTA phase-2 output noise in the modulator network, test mux off, and rppd therma
 .include @ROOT@/cells/whasel.spice
 
 * The modulator sits at static phase 2 with the real OTA and the DC anchors of the
-* stability bench. The integral of the differential output noise is the variance of w
-* that phase 2 leaves on CI when phi2 opens. The sweep starts at 1 kHz, where the
-* thermal floor has rolled in and the part below adds well under 1 % of it. Further down
-* the OTA flicker and the anchored, capacitively held nodes rise without bound, and
-* that low-frequency part is the in-band flicker of the modulator, not sampled noise.
+* stability bench. When phi2 opens, the summing nodes keep the charge on CI, so the noise
+* that phase 2 leaves in the loop is that of the voltage across CI, (outp - gp) - (outn -
+* gn), not of w itself. w carries the OTA's input noise once more, 1/beta against the
+* (1 - beta)/beta across CI, and that part leaves with the phase.
+* The sweep starts at 1 kHz. Below about 10 kHz the density rises as 1/f, because the
+* noise current of the top-plate switches on the summing nodes integrates on CI and the
+* OTA flicker adds to it. At tt the decade from 1 kHz adds 1 % to the variance, the
+* decade below would add 5 %, and the integral keeps growing toward DC, where only
+* rshunt bounds it. That part is low-frequency noise of the modulator, not noise that
+* one phase samples. The sweep stops at 1 GHz; the switch resistances add another 3 %
+* at tt between 1 and 10 GHz.
+* KLU breaks .noise in this ngspice, so the sparse solver is named.
 .option sparse
 
 rcm vcmref vcm 50
@@ -39,7 +46,7 @@ rseld2 los seld2 200
 rfirst los first 200
 rten los test_en 200
 rtsel his test_sel 200
-vin vin 0 dc 0.6 ac 1
+vin vin 0 dc 0.6 ac 1                             ; noise input reference
 rinp vin inp 200
 rinn vin inn 200
 
@@ -50,8 +57,8 @@ cpad atest 0 2p
 rpad atest 0 10meg
 
 * DC ANCHORS
-* As in the stability bench. The inductors are open at every frequency of the sweep, so
-* neither they nor the 1 Mohm resistors in series reach the output noise.
+* As in the stability bench. The inductors are over 6e15 ohm at 1 kHz, so neither they
+* nor the 1 Mohm resistors in series reach the output noise.
 bfbp dcp 0 v = v(vcm) + 0.5*(v(outp) - v(outn))
 bfbn dcn 0 v = v(vcm) - 0.5*(v(outp) - v(outn))
 rfbp dcp dcpl 1meg
@@ -66,8 +73,14 @@ lsumn xload.sumn vcm 1e12
 lcxa xota.mxa xota.ma 1e12
 lcxb xota.mxb xota.mb 1e12
 
+* CHARGE ON CI
+* A behavioural sum is linear in .noise, so its node carries the correlated difference.
+bci ci_voltage 0 v = v(outp) - v(gp) - v(outn) + v(gn)
+
 * RPPD THERMAL NOISE
 * One ladder segment from a node to ground, fed by about the ladder current.
+* The noise source needs an AC value. Without one, ngspice reports no convergence and
+* skips the analysis.
 irchk 0 rchk dc 4.5u ac 1
 xrchk rchk 0 0 rppd w=0.5u l=18u b=1
 btemp tcelsius 0 v = temper
@@ -96,19 +109,23 @@ setplot previous
 let ratio = onoise_spectrum[0]^2/(4*1.380649e-23*op1.kelvin*op1.rppd)
 set rppd_ratio = "$&ratio"
 
-* PHASE-2 OUTPUT NOISE
+* PHASE-2 NOISE ACROSS CI AND AT THE OUTPUT
 noise v(outp, outn) vin dec 20 1k 1g
+let output_uv = onoise_total*1e6
+set output_noise = "$&output_uv"
+noise v(ci_voltage) vin dec 20 1k 1g
 let total_v2 = onoise_total^2
 let total_uv = onoise_total*1e6
 
 * OFF THE DC POINT
-* A network whose output common mode is not near vcm reports no noise.
+* A network whose output common mode is not near vcm prints no noise figure.
 if op1.dcok eq 0
-  let total_v2 = 0
-  let total_uv = 0
+  echo "output common mode off vcm, no phase-2 noise figure"
+else
+  echo "phase2_noise_v2 = $&total_v2"
+  echo "phase2_noise_uv = $&total_uv"
+  echo "phase2_output_noise_uv = $output_noise"
 end
-echo "phase2_noise_v2 = $&total_v2"
-echo "phase2_noise_uv = $&total_uv"
 echo "rppd_ohm = $&op1.rppd"
 echo "rppd_noise_ratio = $rppd_ratio"
 .endc

@@ -4,12 +4,11 @@ OTA phase-2 settling of one DAC charge step, test mux off
 .include @ROOT@/cells/whasel.spice
 
 * The modulator sits at static phase 2 with the real OTA and the DC anchors of the
-* stability bench. After the operating point, sel0 falls at t0, so the Cs1[0] levels swap
-* (1.8 V differential) and the loop moves a charge of 1.8 V x Cs1[0] onto CI.
+* stability bench. After the operating point, sel0 falls at 20 ns, so the Cs1[0] levels
+* swap (1.8 V differential) and the loop moves a charge of 1.8 V x Cs1[0] onto CI.
 * The static step leaves out what phi2 brings when it closes: the switch edges with
 * their charge injection, the Cs1, Cs2 and Cf1 top plates joining the summing node with
 * their phase-1 charge, and the outputs leaving the phase-1 load and Ccx.
-.param t0=20n
 
 rcm vcmref vcm 50
 rrp vrefpref vrefp 50
@@ -43,7 +42,7 @@ rinp vin inp 200
 rinn vin inn 200
 
 * DAC STEP
-vsel0 sel0s 0 pwl(0 {vdd} {t0} {vdd} {t0+2n} 0)
+vsel0 sel0s 0 pwl(0 {vdd} 20n {vdd} 22n 0)
 rsel0 sel0s sel0 200
 
 xload gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
@@ -53,12 +52,12 @@ cpad atest 0 2p
 rpad atest 0 10meg
 
 * DC ANCHORS
-* The nodes the stability bench holds with inductors are held here by anchor, a
+* The nodes that the stability bench holds with inductors are held here by anchor, a
 * conductance that opens when the transient starts, in parallel with a current source
-* that is set to the anchor's operating-point current. ngspice lost the operating point
-* in the first transient step with the 1e12 H inductors (and still with 1e6 H), because
-* of L/h in the matrix, while a smaller inductor changes its current by a part in 1e3
-* of the step within the run. The held nodes keep their leakage, so they do not drift.
+* set to its operating-point current. With the 1e12 H inductors, and still with 1e6 H,
+* ngspice left the operating point in the first transient step. With 1e3 H it ran, but
+* the inductor currents ramped and moved w by 3e-4 of the step in 0.5 us. The held
+* nodes keep their leakage current, so they do not drift.
 .subckt anchor node held
 vsense node mid 0
 bopen mid held i = time > 0 ? 0 : v(mid, held)
@@ -96,22 +95,34 @@ foreach a xafbp xafbn xacm xasump xasumn xacxa xacxb
 end
 
 * STEP RESPONSE
-* w keeps creeping after it has settled, by about 5 uV/us at tt, because the output
-* common mode drifts on the leakage of the floating ctrl node. The final value is read
-* 1.5 us after the step, and the change to 2 us is logged as a check.
+* w keeps creeping after it has settled, by about 5 uV/us at tt, because ctrl, which
+* only C1 holds in phase 2, drifts on its leakage and takes the output common mode with
+* it. The final value is read 1.5 us after the step, and the change to 2 us is logged.
 tran 5n 2.02u
 let w = v(outp) - v(outn)
-meas tran w_start find w at=15n
-meas tran w_phase find w at=760n
-meas tran w_final find w at=1.52u
-meas tran w_late find w at=2.02u
+
+* READINGS
+* The wave is put on the 5 ns grid and read by index at 15 ns, 760 ns (740 ns after the
+* edge), 1.52 us and 2.02 us. meas is not used because it prints its results as figures.
+linearize w
+let w_start = w[3]
+let w_phase = w[152]
+let w_final = w[304]
+let w_late = w[404]
 let step = w_final - w_start
 let err = abs(w - w_final)/abs(step)
-meas tran t_settle when err=1e-3 cross=last
 let settle_error = abs(w_phase - w_final)/abs(step)
-let settle_ns = (t_settle - 20n)*1e9
 let creep = (w_late - w_final)/step
 echo "final value check: w(2.02 us) - w(1.52 us) is $&creep of the step"
+
+* SETTLING TIME
+* Last sample outside 0.1 % of the step, then linear interpolation to the crossing.
+let k = length(err) - 1
+while (k gt 4) & (err[k] le 1e-3)
+  let k = k - 1
+end
+let fraction = (err[k] - 1e-3)/(err[k] - err[k+1])
+let settle_ns = (k + fraction)*5 - 20
 
 * OFF THE DC POINT
 * A network whose output common mode is not near vcm reports full error.

@@ -166,6 +166,16 @@ foreach k 1 2 3 4
   let td{$k} = ac2.td{$k}
 end
 
+* LOOP GAIN CURVES
+* Written for the datasheet's plot, test mux off.
+let phi1_db = db(td1)
+let phi1_deg = cph(td1)*180/pi
+let phi2_db = db(td3)
+let phi2_deg = cph(td3)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt phi1_db phi1_deg phi2_db phi2_deg
+
 * PHASE MARGIN
 * The margin is the worst over every unity crossing. A loop with no crossing, with
 * positive feedback at low frequency or off its DC point reports 0.

@@ -102,3 +102,10 @@ def test_bank_parameters_take_the_mean_of_the_sides():
     del figures["cs2a_1_n"]
     with pytest.raises(SystemExit):
         blocks.bank_parameters(figures)
+
+
+def test_noise_is_taken_only_when_rppd_shows_its_thermal_noise():
+    assert blocks.phase2_noise({"rppd_noise_ratio": [1.0002], "phase2_noise_v2": [3.2e-8]}) == 3.2e-8
+    for ratio in (0.0, 0.5, 2.0):
+        with pytest.raises(SystemExit):
+            blocks.phase2_noise({"rppd_noise_ratio": [ratio], "phase2_noise_v2": [3.2e-8]})
