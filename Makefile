@@ -3,9 +3,10 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/whasel.toml
 LOOP_RUN := build/signoff/whasel.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/whasel.sim.model/spec/model/tt
+MODEL_PLOT_RUN := build/signoff/whasel.sim.model/spec/model/ss_hot_sample_1
 STABILITY_RUN := build/signoff/whasel.sim.ota_stability/spec/ota_stability/tt
 
-.PHONY: setup test ntf model model-plots stability-plot power-plot plots loop loop-mismatch dwa layout layout-png signoff clean
+.PHONY: setup test ntf model model-gain-sweep model-plots stability-plot power-plot plots loop loop-mismatch dwa layout layout-png signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,9 +21,15 @@ ntf:
 model: layout
 	signoff sim $(CONFIG) model --corner tt
 
-# NTF, spectrum with DWA on and off, and SNDR against amplitude, from the tt model run
-model-plots: model
-	$(PYTHON) -m model.plots $(MODEL_RUN)/model_parameters.json doc
+# NTF, spectrum with DWA on and off, and SNDR against amplitude, from the block runs of
+# mismatch sample 1 at ss_hot, the sample whose DAC mismatch shows most with DWA off
+model-plots: layout
+	signoff sim $(CONFIG) model --corner ss_hot
+	$(PYTHON) -m model.plots $(MODEL_PLOT_RUN)/model_parameters.json doc
+
+# The model's peak SNDR from 55 to 80 dB of OTA gain, with the tt block runs' other figures
+model-gain-sweep: model
+	$(PYTHON) -m model.gain_sweep $(MODEL_RUN)/model_parameters.json
 
 # Loop gain of the extracted OTA in both phases at tt
 stability-plot: layout

@@ -30,9 +30,9 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
      - b' = 0.42, comparator sigma target 5 mV, OTA offset sigma target 2 mV, kick under
        0.1 step, swing budgeted and measured as the raw transient maximum.
      - ``loop`` bench prints ota_peak_v as the raw maximum over every time point after
-       reset release (loop_swing, loop_overload rows at every corner). Not built yet: the
-       recorded ss_hot loop run with three mismatch seeds and the model's swing with
-       the comparator offsets.
+       reset release (loop_swing, loop_overload rows at every corner); the recorded ss_hot
+       loop run with three mismatch seeds (``make loop-mismatch``, README). The model
+       carries the comparator offsets but does not report the swing.
    * - R3
      - high
      - The step row printed the ladder tap difference, which cannot see the summer. With
@@ -50,7 +50,8 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
        the first Cs2 transfer after release goes to vcm (the DWA's ``first``); release
        at 1550 ns, later moved to 14050 ns after nine reset cycles (D5).
      - ``loop`` bench runs from reset; ``dwa`` testbench checks ``first`` every cycle and
-       asserts reset in mid-run. Not built yet: the model test of the reset kick.
+       asserts reset in mid-run; ``tests/test_behaviour.py`` checks that the model's first
+       Cs2 transfer carries no charge, against the 0.28 V it would otherwise add.
    * - R5
      - medium
      - 0.1 % settling at 60 degrees and phase-1 stability with a 6 pF load needed 71 to
@@ -58,13 +59,15 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
      - phi2 settles to 0.5 % in 650 ns at ss_hot; phase-1 stability must not set the
        second-stage current; power table 58 uW.
      - ``ota_stability`` bench (both phases, test mux off and on); ``loop`` bench
-       (power row). Not built yet: the model with the measured settling error.
+       (power row); the model takes the phase-2 settling error of
+       ``benches/ota_settling.sp`` at each corner and sample.
    * - R6
      - medium
      - At 60 dB OTA gain the zeros move from 5.78 to 8.06 kHz and peak SQNR falls 3.4 dB.
      - 70 dB design target at every corner; Calpha pre-distorted for 70 dB.
-     - ``ota_gain`` bench; ``model/ntf.py`` computes Calpha for a given gain. Not built
-       yet: the model's gain sweep.
+     - ``ota_gain`` bench, whose gain the model takes at each corner; ``model/ntf.py``
+       computes Calpha for a given gain; ``make model-gain-sweep`` runs the model from
+       55 to 80 dB.
    * - R7
      - medium
      - With one DWA pointer the Cs2A/Cs2B mismatch is modulated by (-1)^n and folds the
@@ -72,15 +75,16 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
      - Three pointers: Cs1, Cs2A and Cs2B, each advanced by the count that its own
        capacitors used.
      - ``dwa`` testbench (per-path reference and element-usage spread); planted fault
-       ``dwa_shared_pointer``. Not built yet: the model's DAC error with DWA on and off.
+       ``dwa_shared_pointer``; the model bench prints peak SNDR with DWA on and off for
+       every mismatch sample.
    * - R8
      - medium
      - rms_ratio compared sampled model values with the continuous waveform, which the
        phase transitions move by 3 to 7 %.
      - Transistor rms taken from samples at the end of phi1, after the same reset.
      - ``benches/loop.py`` samples at 759 ns; ``tests/test_loop_figures.py`` checks the
-       sampler on a record with large transitions between samples. The model_agreement
-       row waits for the model.
+       sampler on a record with large transitions between samples; model_agreement row
+       (rms_ratio of the loop bench).
    * - R9
      - low
      - even toggled on the phi1 edge and latch rose on the phi1e falling edge.
@@ -91,8 +95,8 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
      - OTA thermal noise was taken as half of kT/C; with Cc = 1 pF it is about equal, and
        OTA flicker sees a gain of 8.9.
      - CI = 3 pF per side, Cc at least 1.5 pF, flicker at most 7 uV rms.
-     - ``capbank`` and ``ota`` cells. Not built yet: the model's thermal estimate from
-       .noise.
+     - ``capbank`` and ``ota`` cells; ``benches/ota_noise.sp`` (.noise across CI in
+       phase 2, with the rppd check) sizes the model's thermal noise.
    * - R11
      - low
      - The CI time estimate left out the mismatch samples and the planted faults.
@@ -106,8 +110,8 @@ or the part not built yet that will hold it (also listed in ``signoff/pending``)
      - The model must take its capacitor ratios from a charge-transfer bench on the
        capbank with its switches, at each corner (extracted once the layout exists).
      - ``capbank_ratios`` bench measures each path's charge against CI on the extracted
-       bank at every corner (``signoff/capbank.toml``). Not built yet: the model that
-       takes those ratios.
+       bank at every corner (``signoff/capbank.toml``), and the model bench takes the same
+       ratios, element by element, from the extracted bank in its own run.
    * - S2
      - high
      - The DWA had no output that could put a Cs2 path at vcm, and a flag cleared on the

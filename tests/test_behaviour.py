@@ -243,3 +243,17 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_input_fails(ideal):
     with pytest.raises(ValueError):
         behaviour.simulate([0.1, float("nan")], ideal)
+
+
+# RESET
+def test_first_transfer_after_reset_carries_no_cs2_charge(ideal):
+    # From reset w = 0, so cycle 0 decides on u alone. The Cs2 path held at vcm adds nothing;
+    # had it transferred the reset code (every element at vrefn), w[1] would carry
+    # Cs2/CI x 0.9 V more, the kick of about 0.28 V that the first flag removes.
+    u = [0.1, 0.0, 0.0]
+    run = behaviour.simulate(u, ideal, dwa=True)
+    cs1 = sum(ideal["cs1"])
+    flagged = cs1 * (u[0] - LEVEL_FOR_COUNT[run["count"][0]])
+    assert run["w"][1] == pytest.approx(flagged, abs=1e-9)
+    unflagged = flagged + sum(ideal["cs2a"]) * 0.9
+    assert abs(unflagged - run["w"][1]) == pytest.approx(0.2832, abs=1e-3)
