@@ -236,3 +236,30 @@ OTA benches on the real cells
   which ruled out a common-mode loop through the resonator. The bench now closes the loop
   through the comparators, with bench-side track-and-holds in place of the DWA, and the
   OTA stays in its linear range.
+
+Behavioural model and its block runs
+------------------------------------
+
+- **Outer comparator thresholds 16 mV inside their taps.** The first threshold deck drove
+  each comparator from its own input ramp. At tt with no mismatch the outer thresholds
+  came out 16.8 and -15.8 mV inside the taps, where the 256-cycle loop shows them within
+  5 mV. The kickback of the three comparators on the shared summing nodes and on the
+  ladder taps is sized to cancel, and with one comparator on each input it no longer did.
+  The deck now drives the real summer with an input staircase, so the three comparators
+  share its nodes as in the loop.
+- **Staircase run of 215 s.** Without a step limit, ngspice held the step to the 1 ns
+  print interval over 62 cycles. A 50 ns limit gave the same thresholds in 66 s.
+- **Settling run left its operating point.** With the stability bench's 1e12 H anchors, the
+  transient lost the DC point within femtoseconds (outp at -1.9 V), and 1e3 H anchors
+  moved w by 3e-4 of the step in 0.5 us. Each anchor is now a conductance that opens when
+  the transient starts, with a current source holding its operating-point current.
+- **Noise analysis skipped.** Without an AC value on the input source, ngspice reported no
+  convergence and skipped `.noise`, and a figure then read the plot of the analysis before
+  it. The source has an AC value, and each figure is read in its own analysis's plot.
+- **Phase-2 noise taken on w.** The first noise figure integrated the OTA output, 236 uV rms
+  at tt. When phi2 opens, the loop keeps the charge on CI, and the voltage across CI
+  carries (1 - beta) of the OTA's output noise, 178 uV rms. The deck now integrates the
+  noise across CI.
+- **Error filter caught a figure.** The block runner rejected any log line containing
+  "rror", which matched the figure settling_error. It now looks for the word error on lines
+  that are not figures.
