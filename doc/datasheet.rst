@@ -1,0 +1,444 @@
+Whasel datasheet
+================
+
+Whasel is a second-order, 2-bit switched-capacitor delta-sigma modulator on IHP SG13G2. It
+samples at 640 kHz and shapes its quantization noise out of a 10 kHz band (OSR 32). The
+whole loop filter is one fully differential two-stage Miller OTA in a single-OTA resonator,
+so the NTF zero pair sits inside the band at 5.7 to 6.0 kHz instead of at DC. A unity-STF
+feedforward path and a capacitive summer drive a flash quantizer of three StrongARM
+comparators on an rppd ladder, and a three-element capacitive DAC with three-pointer
+data-weighted averaging closes the loop. The DWA is synthesisable SystemVerilog for
+sg13g2_stdcell.
+
+Block diagram
+-------------
+
+::
+
+              +--------------------------- u (feedforward, unity STF) -------------------+
+              |                                                                          v
+  inp/inn --->+--> resonator: w = b' H(z) (u - v) --- w (OTA out) ---> summer: y = u + w/b'
+              |    one OTA, CI, Cf1, Cf2A/B, Cs1, Cs2A/B                                 |
+              |            ^                                               3 StrongARM + rppd ladder
+              |            | 3-element DAC on Cs1, Cs2A, Cs2B                            |
+              |            +---- sel, sel_d, first <---- DWA (SystemVerilog) <---- dout[2:0]
+              +--> test mux (OTA outputs to atest)
+
+NTF(z) = (1 - 2 cos(alpha) z^-1 + z^-2) / (1 - 0.501 z^-1 + 0.251 z^-2) with alpha =
+0.0568 rad, from the l1-norm optimisation of ``model/ntf.py``. The resonator realises
+CI w[n+1] = CI w[n] + Cf1 w[n] - Cf2 w[n-1] + Cs1 x[n] - Cs2 x[n-1] with x = u - v,
+b' = 0.42, CI = 3 pF per side.
+
+Pins
+----
+
+The analog top is ``whasel`` in ``cells/whasel.spice``; the DWA is ``dwa`` in
+``rtl/dwa.sv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, ground
+   * - inp, inn
+     - analog in
+     - differential input, 0.6 V common mode, full scale +-0.9 V differential
+   * - vrefp, vrefn, vcm
+     - analog in
+     - references 1.05, 0.15 and 0.6 V
+   * - ibias
+     - analog in
+     - 1 uA bias current into the OTA
+   * - phi1, phi1e, phi2, phi2e
+     - clock
+     - non-overlapping sampling and transfer phases and their early versions
+   * - latch
+     - clock
+     - comparator evaluation, rising at 755 ns of each cycle
+   * - dec
+     - clock
+     - DWA decision register, rising at 775 ns
+   * - even
+     - clock
+     - high in cycles where the Cs2A/Cf2A path samples, toggles at 1550 ns
+   * - rst_n
+     - digital in
+     - loop reset: CI shorted, Cf2 and Cs2 plates at vcm, summing nodes reset
+   * - dout0, dout1, dout2
+     - digital out
+     - thermometer output of the three comparators (dout0 is the lowest threshold)
+   * - sel0..2, seld0..2, first
+     - digital in
+     - DAC element levels for Cs1 and the transferring Cs2 path, from the DWA
+   * - dwa_clk, dwa_dec
+     - digital out
+     - buffered phi1 and dec for the DWA
+   * - test_en, test_sel, atest
+     - test
+     - transmission-gate mux of the OTA outputs to the atest pad
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply
+     - 1.08 to 1.32 V
+     -
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Sample rate
+     - 640 kHz (T = 1562.5 ns)
+     - bench clocks, 2 ns edges through 200 ohm
+   * - Signal band
+     - 10 kHz
+     - OSR 32
+   * - Full scale
+     - +-0.9 V differential
+     - DAC step 0.6 V
+   * - References
+     - vrefp 1.05 V, vrefn 0.15 V, vcm 0.6 V, ibias 1 uA
+     - from the bench through 50 ohm
+
+Results
+-------
+
+Every row of the specification at every corner. The OTA and the capacitor bank are drawn
+and every bench simulates their extracted netlists (Magic, C only); the other cells are
+schematics with estimated wire loads. Model rows come from the behavioural model
+(``model/behaviour.py``) with parameters from block runs on that extracted core at the same
+corner and mismatch sample (``benches/model.py``).
+
+The table comes from one run of ``bash .ci/run`` on a clean clone of commit d7481fd
+(``signoff run signoff/whasel.toml``, every bench at every corner, SIGNOFF PASS for every
+configuration). "Transistors" means ngspice on the kit's devices with the OTA and the bank
+extracted and the other cells as schematics; "model" means the behavioural model on
+parameters from block runs on that same netlist, in the same bench run. The stretch rows
+are missed: power by 1.0 uW, peak SNDR by 3.0 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - From
+   * - OTA DC gain, test mux off and on (dB)
+     - >= 60
+     - 75.0
+     - 73.1
+     - 71.1
+     - 75.7
+     - transistors
+   * - OTA phase margin, worst phase and mux state (deg)
+     - >= 60
+     - 81.5
+     - 91.3
+     - 86.5
+     - 74.1
+     - transistors
+   * - OTA common-mode phase margin (deg)
+     - >= 45
+     - 97.9
+     - 113.0
+     - 102.4
+     - 88.4
+     - transistors
+   * - OTA input offset, mean -+ 3 sigma, 30 samples (mV)
+     - within 6 (own)
+     - -1.24 to 1.22
+     -
+     - -1.23 to 1.21
+     -
+     - transistors
+   * - Start-up to output CM within 30 mV (cycles)
+     - <= 32
+     - 4
+     - 1
+     - 4
+     - 4
+     - transistors
+   * - Comparator offset, mean -+ 3 sigma, 30 samples (mV)
+     - within 40
+     -
+     - -14.8 to 13.7
+     -
+     -
+     - transistors
+   * - Quantizer step (mV)
+     - >= 160
+     - 170.4
+     - 170.8
+     - 170.7
+     - 170.0
+     - transistors
+   * - 256-cycle run: in-band shaped error (dBFS)
+     - <= -50
+     - -69.5
+     - -68.0
+     - -68.3
+     - -68.5
+     - transistors
+   * - 256-cycle run: raw OTA output peak (V diff)
+     - <= 0.35
+     - 0.294
+     - 0.295
+     - 0.305
+     - 0.283
+     - transistors
+   * - 256-cycle run: overload ratio
+     - <= 1
+     - 0.772
+     - 0.818
+     - 0.840
+     - 0.778
+     - transistors
+   * - 256-cycle run: wrong decisions
+     - 0 (own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - Power at 1.2 V, every supply and reference (uW)
+     - <= 80 (stretch 45)
+     - 45.97
+     -
+     -
+     -
+     - transistors
+   * - Model over transistor rms of w at the end of phi1
+     - 0.9 to 1.1
+     - 1.009
+     - 1.026
+     - 1.047
+     - 0.936
+     - model and transistors
+   * - Peak SNDR over 10 kHz with DWA, worst of 8 samples (dB)
+     - >= 66 (stretch 72)
+     - 69.03
+     - 69.63
+     - 69.60
+     - 69.02
+     - model
+   * - Peak SNDR, best of 8 samples (dB)
+     -
+     - 70.26
+     - 71.08
+     - 70.57
+     - 69.87
+     - model
+   * - Peak SNDR with DWA off, worst of 8 samples (dB)
+     -
+     - 67.30
+     - 66.79
+     - 67.00
+     - 66.87
+     - model
+   * - In-band thermal noise, no mismatch (dBFS)
+     -
+     - -75.1
+     - -76.5
+     - -74.8
+     - -73.7
+     - model
+   * - NTF zero, no mismatch (kHz)
+     - 5.40 to 6.16 (own)
+     - 5.72
+     - 5.81
+     - 5.97
+     - 5.70
+     - model
+   * - DWA testbench failures; unknowns after reset
+     - 0; 0
+     - 0; 0
+     -
+     -
+     -
+     - RTL, Icarus
+   * - DWA setup, hold slack (ns); route violations
+     - >= 0; 0
+     - 5.30, 0.123; 0
+     -
+     -
+     -
+     - OpenROAD flow
+
+The drawn cells alone, from ``signoff run signoff/ota.toml`` and ``signoff run
+signoff/capbank.toml`` in the same CI run (extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - OTA open-loop DC gain, OTA alone (dB)
+     - >= 60
+     - 75.3
+     - 73.3
+     - 71.3
+     - 76.1
+   * - Bank zero term (Cf2 - Cf1)/CI, each path and side
+     - 0.0023 to 0.0028
+     - 0.00263
+     - 0.00261
+     - 0.00261
+     - 0.00265
+   * - abs(Cf2A/Cf2B - 1), each side
+     - <= 0.0005
+     - < 5e-9
+     - < 5e-9
+     - < 5e-9
+     - < 5e-9
+   * - Cf2A/CI and Cf2B/CI
+     - 0.9996 to 1.0004
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - Cs1/CI
+     - 0.6252 to 0.6314
+     - 0.6284
+     - 0.6284
+     - 0.6284
+     - 0.6283
+   * - Cs2A/CI and Cs2B/CI
+     - 0.3131 to 0.3163
+     - 0.3142
+     - 0.3142
+     - 0.3142
+     - 0.3142
+
+Both drawn cells pass DRC with no error and match their schematics in LVS. The crossed
+corners (``signoff run signoff/crossed.toml``, same run) give start-up in 1, 4, 5 and 4
+cycles and a quantizer step of 169.9 to 170.7 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low
+and ff_cold.
+
+Thermal noise is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the model adds a seeded noise sequence to w each cycle, sized as
+the phase-1 kT/C of every sampling capacitor (2kT C/CI^2, differential) plus the variance
+across CI that ``.noise`` of the static phase-2 network gives from 1 kHz to 1 GHz
+(``benches/ota_noise.sp``). The same run checks that the kit's rppd resistor shows its
+4kTR in ``.noise`` and stops the bench if it does not.
+
+Plots
+-----
+
+Each plot is made by the command under it. The ones shown were drawn by the same scripts
+from the run folders of the CI run of d7481fd.
+
+.. image:: ntf.png
+
+NTF of the model with the extracted bank's ratios and the OTA's gain at ss_hot, mismatch
+sample 1, band edge and zero pair marked (``make model-plots``).
+
+.. image:: spectrum.png
+
+Output spectrum of the model at its peak amplitude, DWA on and off, 2^16 points, same
+parameters (``make model-plots``). This sample's DAC mismatch costs 2.9 dB of peak SNDR
+with DWA off.
+
+.. image:: sndr_amplitude.png
+
+SNDR over 10 kHz against input amplitude, DWA on and off (``make model-plots``).
+
+.. image:: ota_loop_gain.png
+
+Differential loop gain of the extracted OTA in its resonator at tt, phase 1 and phase 2,
+test mux off (``make stability-plot``).
+
+.. image:: power_tt.png
+
+Power by supply in the 256-cycle run at tt (``make power-plot``).
+
+.. image:: ota_layout.png
+
+.. image:: capbank_layout.png
+
+The drawn OTA and capacitor bank (``make layout-png``).
+
+DWA logic
+---------
+
+The DWA keeps one pointer for Cs1 and one for each Cs2 path, each advanced by the count that
+its own capacitors used. It registers the decision on ``dec`` (775 ns), sets the Cs1 levels
+before phi2, and registers its pointers and ``sel_d`` on the rising edge of phi1. After
+``rst_n`` rises, the first Cs2 transfer goes to vcm (``first``). The stock OpenROAD flow
+(``benches/flow.py``, ``flow/dwa/``) places and routes it at 30 % core utilisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Design area, after routing
+     - 3556 um2 (42 % utilisation)
+     -
+   * - Power at 640 kHz, the flow's default switching activity
+     - 1.80 uW
+     - 2.54 uW
+
+The area and power are read from the flow's final report in the CI run named below. The
+power is OpenROAD's estimate with its default activity, not from a simulated workload, and
+the 256-cycle loop runs the DWA as RTL through d_cosim, so its power is not in the power
+row.
+
+Design notes
+------------
+
+**Peak SNDR margin.** The worst of the 32 mismatch samples is 69.02 dB, at ff_hot, which is
+3.0 dB above the 66 dB row. At the peak input of -1.5 dBFS the in-band noise of the model
+has two parts of about the same size: quantization noise of the ideal loop, about -74.5
+dBFS, and thermal noise, -73.7 dBFS at ff_hot. ff_hot is the worst corner for noise because
+its capacitors are at their smallest (CI 2.72 pF against 3.02 pF at tt) and it is hot.
+
+- Of the thermal variance at ff_hot, 80 % is the phase-2 noise across CI (4.4e-8 V^2), which
+  comes from the OTA's input stage and the summing-node switches through a noise gain of
+  about 1/beta = 4. The phase-1 kT/C of the sampling capacitors (1.07e-8 V^2) is the rest.
+- For a Miller OTA in feedback, the integrated output noise goes roughly as kT/(beta Cc)
+  and does not depend on the first stage's gm. A larger Cc, with the first-stage current
+  raised to keep the phase-2 settling, lowers that term. Doubling both would take about
+  2.5 dB off the thermal noise for roughly 10 uW more, inside the 80 uW row (46 uW now).
+- Doubling every capacitor together with the OTA's currents buys 3 dB of all the thermal
+  noise at about twice the OTA's power. That fits the 80 uW row but not the 45 uW stretch,
+  and it is the only way here towards the 72 dB stretch.
+
+These are hand estimates from the model's figures and were not simulated.
+
+**DWA.** With DWA off, the same mismatch samples give 66.8 to 67.3 dB at the worst of each
+corner, against 69.02 to 69.63 dB with it. The three-pointer DWA is worth 1.7 to 2.8 dB at
+the worst sample of each corner, because it shapes the element mismatch of the extracted
+bank out of the band.
+
+**Zero frequency.** Without mismatch, the zero sits at 5.70 to 5.97 kHz over the corners.
+The extracted bank and the OTA's gain set it, and the project's own row holds it within
+5.40 to 6.16 kHz, where the in-band noise integral moves by under 0.1 dB. With the kit's
+capacitor mismatch the zero spreads from 5.45 to 6.14 kHz over the 32 samples, because the
+zero term is the small difference of CI and Cf1, each of ten devices.
+
+**Agreement.** The model runs on the same input samples as the 256-cycle transistor run,
+from the same reset state, without thermal noise, and with the parameters of block runs
+at that corner. The rms of the differential OTA output at the end of phi1 agrees within
+the figures of the results table.

@@ -26,42 +26,61 @@ the resonator come from that script.
 
 ## Results
 
-Every figure below is from ngspice on the kit's devices. The OTA and the capacitor bank are
-drawn (`layout/ota.py`, `layout/capbank.py`) and their extracted netlists (Magic, C only)
-run in every bench; the other cells are schematics with estimated wire loads. The table
-comes from one run of `bash .ci/run` on a clean clone of commit 9cd45b5 (`signoff run
-signoff/whasel.toml`, every bench at every corner). That run ended SIGNOFF FAIL for whasel
-only because decision_errors, then listed as pending, was met; the row was taken off the
-list afterwards. The behavioural model is not built, so no figure here comes from a model.
+Every transistor figure below is from ngspice on the kit's devices. The OTA and the capacitor
+bank are drawn (`layout/ota.py`, `layout/capbank.py`) and their extracted netlists (Magic, C
+only) run in every bench; the other cells are schematics with estimated wire loads. The model
+rows come from the behavioural model (`model/behaviour.py`), whose parameters the model bench
+(`benches/model.py`) takes from block runs on that same netlist at the same corner and
+mismatch sample: the bank's charge-transfer ratios element by element, the OTA's gain, its
+phase-2 settling and the noise across CI from `.noise`, and the three comparators'
+thresholds through the summer. The table comes from one run of `bash .ci/run` on a clean
+clone of commit d7481fd, which ended SIGNOFF PASS on all four configurations. The
+datasheet (`doc/datasheet.rst`) has the same table with the drawn cells' own rows, the
+plots and the design notes.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| OTA DC gain, test mux off and on (dB) | >= 60 | 75.0 | 73.1 | 71.1 | 75.7 |
-| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 81.5 | 91.3 | 86.5 | 74.1 |
-| OTA common-mode phase margin (deg) | >= 45 | 97.9 | 113.0 | 102.4 | 88.4 |
-| OTA input offset, 3 sigma of 30 samples (mV) | within 6 (own row) | 1.24 | | 1.23 | |
-| Start-up to output CM within 30 mV (cycles) | <= 32 | 4 | 1 | 4 | 4 |
-| Quantizer step (mV) | >= 160 | 170.4 | 170.8 | 170.7 | 170.0 |
-| Comparator offset, mean -+ 3 sigma of 30 samples (mV) | within 40 | | -14.8 to 13.7 | | |
-| Loop in-band shaped error (dBFS) | <= -50 | -69.5 | -68.0 | -68.3 | -68.5 |
-| Loop raw OTA output peak (V diff) | <= 0.35 | 0.294 | 0.295 | 0.305 | 0.283 |
-| Loop overload ratio | <= 1 | 0.772 | 0.818 | 0.840 | 0.778 |
-| Loop decisions against the sampled comparator input | 0 (own row) | 0 | 0 | 0 | 0 |
-| Power at 1.2 V (uW) | <= 80 (stretch 45) | 45.9 | | | |
-| DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | |
-| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 5.30, 0.123; 0 | | | |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|
+| OTA DC gain, test mux off and on (dB) | >= 60 | 75.0 | 73.1 | 71.1 | 75.7 | transistors |
+| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 81.5 | 91.3 | 86.5 | 74.1 | transistors |
+| OTA common-mode phase margin (deg) | >= 45 | 97.9 | 113.0 | 102.4 | 88.4 | transistors |
+| OTA input offset, 3 sigma of 30 samples (mV) | within 6 (own row) | 1.24 | | 1.23 | | transistors |
+| Start-up to output CM within 30 mV (cycles) | <= 32 | 4 | 1 | 4 | 4 | transistors |
+| Quantizer step (mV) | >= 160 | 170.4 | 170.8 | 170.7 | 170.0 | transistors |
+| Comparator offset, mean -+ 3 sigma of 30 samples (mV) | within 40 | | -14.8 to 13.7 | | | transistors |
+| Loop in-band shaped error (dBFS) | <= -50 | -69.5 | -68.0 | -68.3 | -68.5 | transistors |
+| Loop raw OTA output peak (V diff) | <= 0.35 | 0.294 | 0.295 | 0.305 | 0.283 | transistors |
+| Loop overload ratio | <= 1 | 0.772 | 0.818 | 0.840 | 0.778 | transistors |
+| Loop decisions against the sampled comparator input | 0 (own row) | 0 | 0 | 0 | 0 | transistors |
+| Power at 1.2 V (uW) | <= 80 (stretch 45) | 45.97 | | | | transistors |
+| Model over transistor rms of w at the end of phi1 | 0.9 to 1.1 | 1.009 | 1.026 | 1.047 | 0.936 | model, transistors |
+| Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 69.03 | 69.63 | 69.60 | 69.02 | model |
+| Peak SNDR with DWA off, worst of 8 samples (dB) | none | 67.30 | 66.79 | 67.00 | 66.87 | model |
+| In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.8 | -73.7 | model |
+| NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) | 5.72 | 5.81 | 5.97 | 5.70 | model |
+| DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL |
+| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 5.30, 0.123; 0 | | | | flow |
 
 The power figure counts vdd, the references and ibias; the DWA runs as RTL through d_cosim
-and its logic power is not included. The DWA slacks come from the stock OpenROAD flow at its
-slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+and its logic power is not included (the flow estimates 1.8 to 2.5 uW). The DWA slacks come
+from the stock OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners with a 5 % derate.
 
-Every row of the table is met, and the 45 uW power stretch is not. The loop runs
-trapezoidal at trtol 4. At trtol 2 the same
-run had 2, 0, 1 and 2 decisions outside the 2 mV band, because the lower comparator's
-threshold moves by 4.7 to 7.2 mV with the timing of the other two comparators' decisions.
-That shift is still in the cells (doc/failures.rst), so a run with another input can meet
-it. The model's rows (peak SNDR and agreement) stand in `signoff/pending` until the
-behavioural model is built.
+Every row is met. The two stretch rows are not: power by 1.0 uW and peak SNDR by 3.0 dB. The
+peak SNDR has 3.0 dB of margin at its worst sample, and thermal noise sets it: at the
+-1.5 dBFS peak the in-band thermal noise (-73.7 dBFS at ff_hot) is as large as the
+quantization noise, and 80 % of it is the phase-2 noise across CI from the OTA and the
+summing-node switches. The thermal part is an estimate: ngspice has no periodic noise
+analysis and its devices are silent in transient, so the model adds a seeded sequence sized
+from `.noise` and kT/C. The datasheet's design notes say what would buy the margin back.
+The planted faults all failed their rows in that run: a capacitor bank without its Calpha
+squares (schematic and layout alike) moved the model's NTF zero to 2.24 to 2.92 kHz, 100 fF
+more on the summing nodes took the quantizer step to 157.6 to 158.3 mV, a shared DWA pointer
+gave 1289 failures in the logic bench, and a swapped unit in the bank's layout failed LVS.
+
+The loop runs trapezoidal at trtol 4. At trtol 2 the same run had 2, 0, 1 and 2 decisions
+outside the 2 mV band, because the lower comparator's threshold moves by 4.7 to 7.2 mV with
+the timing of the other two comparators' decisions. That shift is still in the cells
+(doc/failures.rst), so a run with another input can meet it.
 
 The loop at ss_hot with three fixed mismatch seeds (`make loop-mismatch`, extracted core,
 run at trtol 2 before the change above) gave, against the nominal run of that time:
@@ -128,10 +147,13 @@ The plot is made by `make loop` (`benches/plot_loop.py`) from the tt run: the ra
 differential OTA output against the 0.35 V limit, and the DAC level of each decision
 against the -6 dBFS, 5 kHz input.
 
-The 256-cycle loop on the extracted core took 51 to 57 CPU-minutes a corner in that run
-(read from the processes' CPU time; 54 to 60 minutes of wall time with other runs sharing
-the machine), against a budget of 30. The whole CI run took 86 minutes and 322 CPU-minutes
-on 8 cores, against an aim of 200 CPU-minutes. Both are listed as open.
+The 256-cycle loop on the extracted core took 54 to 59 minutes a corner in that run (one
+thread each, with other runs sharing the 8 cores), against a budget of 30 CPU-minutes, and
+the block runs that give it the model's parameters 2 minutes more. The whole CI run took 83
+minutes and 421 CPU-minutes, against an aim of 200 CPU-minutes, 99 CPU-minutes more than
+the run of 9cd45b5 before the model: the model bench runs 36 times (four corners, nominal
+and eight mismatch samples), and its fault reruns it at every corner. The row loop-cpu of
+`signoff/pending` holds both figures.
 
 ## Running it
 
@@ -154,6 +176,12 @@ each configuration in `signoff/`. Other targets:
 
 | target | what it does |
 |---|---|
+| `make model` | block runs at tt on the extracted core, then the behavioural model's figures |
+| `make model-gain-sweep` | the model's peak SNDR from 55 to 80 dB of OTA gain |
+| `make model-plots` | `doc/ntf.png`, `doc/spectrum.png` and `doc/sndr_amplitude.png` from the model at ss_hot, mismatch sample 1 |
+| `make stability-plot` | `doc/ota_loop_gain.png`, the extracted OTA's loop gain at tt |
+| `make power-plot` | `doc/power_tt.png`, power by supply in the tt loop run |
+| `make plots` | every datasheet plot, the layouts included |
 | `make loop` | 256-cycle loop on transistors at tt, its figures and `doc/loop_tt.png` |
 | `make loop-mismatch` | the loop at ss_hot, nominal and three fixed mismatch seeds, in parallel |
 | `make layout` | GDS of the OTA and the capacitor bank into `build/gds/` |
@@ -168,9 +196,9 @@ each configuration in `signoff/`. Other targets:
 | `cells/` | one SPICE subcircuit a block; `whasel.spice` is the analog top and the network that loads the OTA |
 | `layout/` | one KLayout script a drawn cell (OTA, capacitor bank) |
 | `rtl/dwa.sv` | data-weighted averaging, three pointers and the first-transfer flag |
-| `benches/` | ngspice decks, the loop and logic command benches, the DWA testbench |
-| `model/` | NTF synthesis, difference-equation loop, measurements, plots |
+| `benches/` | ngspice decks, the loop, model and logic command benches, the DWA testbench, the loop's measurements and timing, plots of transistor runs |
+| `model/` | NTF synthesis, the behavioural model of the loop, spectrum, model plots |
 | `flow/dwa/` | stock OpenROAD flow set-up and timing script for the DWA |
 | `signoff/` | sign-off configurations (whasel, ota, capbank, crossed), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the NTF and the bench helpers; planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | datasheet, design review table, design failures, plots |
