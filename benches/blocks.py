@@ -2,8 +2,6 @@
 
 import json
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,8 +12,6 @@ sys.path.insert(0, str(ROOT))
 from benches import bench_env  # noqa: E402
 from benches import measure  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 # The summing node's own capacitance over CI, from the extracted OTA input pair and the
 # bank's top-plate wiring. It enters only as (1 + cpar)/A, under 1e-5 of the zero term.
@@ -86,7 +82,7 @@ def prepare(text, header, netlist, tokens=None):
 def parse(output, deck):
     figures = {}
     for line in output.splitlines():
-        match = FIGURE.match(line)
+        match = bench_env.FIGURE.match(line)
         if match:
             try:
                 value = float(match.group(2))
@@ -103,16 +99,7 @@ def run_deck(deck, folder, tokens=None):
     text = prepare((ROOT / "benches" / deck).read_text(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                    tokens)
     (folder / "deck.sp").write_text(text)
-    bench_env.write_spiceinit(folder, "blocks")
-    log = folder / "deck.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    errors = [line for line in output.splitlines()
-              if ERROR.search(line) and not FIGURE.match(line) and "OSDI(debug)" not in line]
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"blocks: {deck} failed ({result.returncode}): {errors[:5]}; see {log}")
-    return parse(output, deck)
+    return parse(bench_env.run_ngspice(folder, f"blocks {deck}"), deck)
 
 
 def one(figures, name, deck):

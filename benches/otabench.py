@@ -1,8 +1,6 @@
 """Runs an OTA deck whose loop must be broken inside the OTA, on the netlist that signoff sets."""
 
 import pathlib
-import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -11,7 +9,6 @@ sys.path.insert(0, str(ROOT))
 from benches import bench_env  # noqa: E402
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def environment(name):
@@ -76,19 +73,11 @@ def main(argv):
                          "@ROOT@": str(ROOT)}.items():
         deck = deck.replace(token, value)
     (folder / "deck.sp").write_text(deck)
-    bench_env.write_spiceinit(folder, "otabench")
-
-    log = folder / "deck.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in output.replace("OSDI(debug)", ""):
-        errors = [line for line in output.splitlines() if "rror" in line][:5]
-        raise SystemExit(f"otabench: ngspice failed ({result.returncode}): {errors}; see {log}")
+    output = bench_env.run_ngspice(folder, "otabench")
 
     print(f"cmfb_gates_probed = {moved}")
     for line in output.splitlines():
-        match = FIGURE.match(line)
+        match = bench_env.FIGURE.match(line)
         if match:
             float(match.group(2))
             print(f"{match.group(1)} = {match.group(2)}")
