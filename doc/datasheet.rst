@@ -400,7 +400,7 @@ before phi2, and registers its pointers and ``sel_d`` on the rising edge of phi1
      - 1.80 uW
      - 2.54 uW
 
-The area and power are read from the flow's final report in the CI run named below. The
+The area and power are read from the flow's final report in the CI run of d7481fd. The
 power is OpenROAD's estimate with its default activity, not from a simulated workload, and
 the 256-cycle loop runs the DWA as RTL through d_cosim, so its power is not in the power
 row.

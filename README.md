@@ -109,7 +109,9 @@ and no row holds them. The figures were read from the runs' waveforms with
 | ota | 24292 | 741 | 0 errors, match | open-loop gain 75.25, 73.30, 71.26, 76.13 dB at tt, ss_cold, ss_hot, ff_hot |
 | capbank | 116364 | 3254 | 0 errors, match | zero term 0.00263, 0.00261, 0.00261, 0.00265; Cf2A/Cf2B - 1 under 5e-9; Cs1/CI 0.6284, Cs2/CI 0.3142 |
 
-These come from `signoff run signoff/ota.toml` and `signoff run signoff/capbank.toml`. The
+These come from `signoff run signoff/ota.toml` and `signoff run signoff/capbank.toml` in the CI
+run of d7481fd (extracted); the wiring capacitance is the sum of the capacitors that the
+extraction added in that run. The
 input pair and the first-stage loads of the OTA are drawn as ABBA common centroids, mirrored
 about the OTA's axis. In the bank, Cf2A with Cf2B and Cs2A with Cs2B share one
 common-centroid block, CI and Cf1 are built of the same unit, and dummy columns close the
