@@ -1,6 +1,7 @@
 """Block runs that give the behavioural model its parameters, at the corner and sample that signoff sets."""
 
 import json
+import math
 import pathlib
 import sys
 
@@ -23,15 +24,21 @@ def environment(name):
 
 
 # QUANTIZER STAIRCASE
-# u steps by 10 mV a cycle through 0.2 V around each nominal threshold, after two cycles
-# that let the summer and latches leave their initial state.
+# u steps by 10 mV a cycle through a window around each nominal threshold, after two cycles
+# that let the summer and latches leave their initial state. Each window spans six sigma of
+# the widest comparator offset spread on either side, taken to u through the summer, whose
+# gain for u is the 170 mV quantizer step over the 0.6 V threshold spacing. Each cycle of
+# window costs about a second of staircase run in every model sample.
 PERIOD = 1562.5e-9
 STEP_TIME = 1000e-9       # u moves in phase 2, after the decision is held
 DECISION_TIME = 785e-9    # before phi2
 LEAD_CYCLES = 2
-WINDOW_CYCLES = 20
 STAIR = 0.01
 CENTRES = (-0.6, 0.0, 0.6)
+COMPARATOR_OFFSET_SIGMA = 6e-3  # V at the comparator input, widest connection
+SUMMER_GAIN = 0.170 / 0.6
+WINDOW_HALF_WIDTH = 6 * COMPARATOR_OFFSET_SIGMA / SUMMER_GAIN
+WINDOW_CYCLES = 2 * math.ceil(WINDOW_HALF_WIDTH / STAIR)
 
 
 def staircase_levels():

@@ -78,6 +78,8 @@ def figures(waves, vdd, params):
         "ota_peak_v": measure.peak_magnitude(time, differential, RELEASE),
         "overload_ratio": measure.overload_ratio(comparator, float(np.mean(ladder))),
         "shaped_error_dbfs": measure.shaped_error_dbfs(v, u),
+        "mean_error_mv": measure.mean_error_mv(v, u),
+        "shaped_error_less_mean_dbfs": measure.shaped_error_dbfs(v, u, less_mean=True),
         "decision_errors": errors,
         "power_uw": power * 1e6,
         "ladder_step_mv": float(np.mean(ladder)) * 1e3,

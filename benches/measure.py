@@ -105,12 +105,27 @@ def sinc_filter(record):
     return np.convolve(record, kernel, mode="valid")
 
 
-def shaped_error_dbfs(v, u):
-    """rms of sinc3 (length 32) of v - u over the filter's valid outputs, against a full-scale sine."""
+def output_error(v, u):
     v, u = np.asarray(v, dtype=float), np.asarray(u, dtype=float)
-    if v.shape != u.shape or v.ndim != 1:
+    if v.shape != u.shape or v.ndim != 1 or v.size == 0:
         raise ValueError("output and input records differ in length")
-    filtered = sinc_filter(v - u)
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(u)):
+        raise ValueError("output or input record is not finite")
+    return v - u
+
+
+def mean_error_mv(v, u):
+    """Mean of v - u over the record, mV differential."""
+    return float(np.mean(output_error(v, u)) * 1e3)
+
+
+def shaped_error_dbfs(v, u, less_mean=False):
+    """rms of sinc3 (length 32) of v - u over the filter's valid outputs, against a full-scale sine.
+    With less_mean the mean of v - u over the whole record is taken off first."""
+    error = output_error(v, u)
+    if less_mean:
+        error = error - np.mean(error)
+    filtered = sinc_filter(error)
     rms = np.sqrt(np.mean(filtered ** 2))
     return float(20 * np.log10(max(rms, 1e-12) / (FULL_SCALE / np.sqrt(2))))
 

@@ -17,6 +17,10 @@ RECORD = 2 ** 16
 TONE_BIN = 509            # prime bin, 4970.7 Hz
 TONE_HZ = TONE_BIN * FS / RECORD
 AMPLITUDES_DBFS = (-20.0, -12.0, -9.0, -6.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5)
+GAIN_AMPLITUDE_DBFS = -6.0
+OFFSET_PROBE_V = 2e-3     # OTA input offset of the offset-gain runs, either sign
+OFFSET_RECORD = 2 ** 14
+OFFSET_TONE_DBFS = -40.0  # keeps the loop off the idle patterns of a zero input
 BAND_POINTS = 4001
 
 # PARAMETER SET
@@ -35,6 +39,10 @@ KEYS = {
     "phase2_noise_v2": None,
     "temperature_c": None,
     "comparator_offsets_v": 3,
+}
+# Optional keys and their defaults; a parameter set from the block runs leaves them out.
+OPTIONAL = {
+    "ota_offset_v": 0.0,  # differential, at the OTA input
 }
 
 
@@ -59,7 +67,7 @@ def load_params(source):
         if key not in source:
             raise ValueError(f"parameter {key} is missing")
     for key in source:
-        if key not in KEYS:
+        if key not in KEYS and key not in OPTIONAL:
             raise ValueError(f"parameter {key} is not known")
 
     params = {}
@@ -71,6 +79,8 @@ def load_params(source):
             if not isinstance(value, (list, tuple)) or len(value) != length:
                 raise ValueError(f"parameter {key} must be a list of {length} numbers")
             params[key] = tuple(_number(key, item) for item in value)
+    for key, default in OPTIONAL.items():
+        params[key] = _number(key, source.get(key, default))
 
     if params["ci_pf"] <= 0:
         raise ValueError("parameter ci_pf must be positive")
@@ -85,10 +95,13 @@ def load_params(source):
 
 # LOOP COEFFICIENTS
 def path_coefficients(params):
-    """Per Cs2/Cf2 path (A, B): w[n+1] = c1 w[n] - c2 w[n-1] + g1 u[n] - g2 u[n-1] - DAC terms + e[n].
+    """Per Cs2/Cf2 path (A, B): w[n+1] = c1 w[n] - c2 w[n-1] + g1 u[n] - g2 u[n-1] - DAC terms + offset + e[n].
 
     The charge equation K w_s = (K1 + cf1) w - cf2 w- + ... and the settling step
-    w+ = w + s (w_s - w) are folded together, so every coefficient carries s/K.
+    w+ = w + s (w_s - w) are folded together, so every coefficient carries s/K. An offset Vos
+    at the OTA input holds the summing node at Vos in phase 2, so each capacitor whose top
+    plate moves from vcm to that node (Cf1, Cf2, Cs1, Cs2) brings C Vos per transfer. CI and
+    the node's own capacitance stay on it and bring none.
     """
     gain = 10 ** (params["ota_gain_db"] / 20)
     settled = 1.0 - params["settling_error"]
@@ -107,6 +120,7 @@ def path_coefficients(params):
             "c2": scale * cf2,
             "g1": scale * sum_cs1,
             "g2": scale * sum(cs2),
+            "offset": scale * cin * params["ota_offset_v"],
             "dac1": dac_table(params["cs1"], scale),
             "dac2": dac_table(cs2, scale),
         })
@@ -198,7 +212,8 @@ def simulate(u, params, dwa=True, noise_seed=None):
         sel = ROTATE[count][pointer_s1] if dwa else therm
 
         w_next = (coefficients["c1"] * w - coefficients["c2"] * w_previous
-                  + coefficients["g1"] * u_now - coefficients["dac1"][sel] - second + noise[n])
+                  + coefficients["g1"] * u_now - coefficients["dac1"][sel] - second
+                  + coefficients["offset"] + noise[n])
 
         w_out[n], y_out[n], count_out[n], sel_out[n], sel_d_out[n] = w, y, count, sel, sel_d
         w_previous, w = w, w_next
@@ -272,6 +287,36 @@ def sndr_sweep(params, dwa=True, seed=None, amplitudes=AMPLITUDES_DBFS):
     return result
 
 
+# GAIN AND OFFSET
+def tone_gain_db(v, u, tone_bin=TONE_BIN):
+    """Output over input amplitude at a tone on an exact bin of the record, in dB."""
+    v, u = np.asarray(v, dtype=float), np.asarray(u, dtype=float)
+    if v.ndim != 1 or v.shape != u.shape or not np.all(np.isfinite(v)) or not np.all(np.isfinite(u)):
+        raise ValueError("need finite output and input records of one length")
+    if not 0 < tone_bin < len(u) // 2:
+        raise ValueError("the tone bin must lie between DC and half the record")
+    output, signal = np.fft.rfft(v), np.fft.rfft(u)
+    power = np.abs(signal) ** 2
+    if not power[tone_bin] > 0.99 * power[1:].sum():
+        raise ValueError("the input is not a tone on its bin")
+    return float(20 * np.log10(np.abs(output[tone_bin]) / np.abs(signal[tone_bin])))
+
+
+def gain_error_db(params):
+    """Gain at the model's tone, -6 dBFS, DWA on, no thermal noise."""
+    u = tone(GAIN_AMPLITUDE_DBFS)
+    return tone_gain_db(simulate(u, params, dwa=True, noise_seed=None)["v"], u)
+
+
+def offset_gain(params):
+    """K = mean(v - u)/Vos for an offset Vos at the OTA input, from two runs with opposite offsets
+    that keep the parameter set's other figures, no thermal noise."""
+    params = load_params(params)
+    u = tone(OFFSET_TONE_DBFS, OFFSET_RECORD)
+    means = [np.mean(simulate(u, dict(params, ota_offset_v=sign * OFFSET_PROBE_V))["v"] - u) for sign in (1, -1)]
+    return float((means[0] - means[1]) / (2 * OFFSET_PROBE_V))
+
+
 def figures(params, seed=1):
     """Model figures of one parameter set; seed None runs without thermal noise."""
     params = load_params(params)
@@ -284,11 +329,12 @@ def figures(params, seed=1):
         result[f"peak_amplitude{label}_dbfs"] = AMPLITUDES_DBFS[best]
     result["ntf_zero_hz"] = ntf_zero_hz(params)
     result["thermal_dbfs"] = float(thermal_dbfs(params))
+    result["gain_error_db"] = gain_error_db(params)
     return result
 
 
 SCALAR_FIGURES = ("peak_sndr_db", "peak_amplitude_dbfs", "peak_sndr_nodwa_db", "peak_amplitude_nodwa_dbfs",
-                  "ntf_zero_hz", "thermal_dbfs")
+                  "ntf_zero_hz", "thermal_dbfs", "gain_error_db")
 
 
 def main(argv=None):

@@ -103,6 +103,93 @@ def test_charge_equation_by_hand():
     assert list(result["count"]) == counts
 
 
+# OTA OFFSET
+def test_default_offset_moves_nothing(ideal):
+    u = behaviour.tone(-6.0, 2048)
+    plain = behaviour.simulate(u, ideal)
+    explicit = behaviour.simulate(u, dict(ideal, ota_offset_v=0.0))
+    assert np.array_equal(plain["w"], explicit["w"]) and np.array_equal(plain["v"], explicit["v"])
+
+
+def test_offset_charge_by_hand():
+    # Every capacitor that moves from vcm to the summing node brings C Vos, CI none.
+    params = json.loads(MISMATCH.read_text())
+    params.update({"cs1": [0.20, 0.21, 0.22], "cs2a": [0.09, 0.10, 0.12], "cf2a": 1.02, "ota_gain_db": 60.0,
+                   "cpar": 0.1, "settling_error": 0.02})
+    vos = 3e-3
+    u = [0.05, 0.0]
+    plain = behaviour.simulate(u, params)
+    offset = behaviour.simulate(u, dict(params, ota_offset_v=vos))
+    cin = params["cf1"] + 1.02 + 0.63 + 0.31
+    k = 1 + (1.1 + cin) / 1e3
+    assert offset["count"][0] == plain["count"][0]
+    assert offset["w"][1] - plain["w"][1] == pytest.approx(0.98 * cin * vos / k, rel=1e-9)
+
+
+def dc_offset_gain(params):
+    """mean(v - u)/Vos from the loop equations at DC, paths averaged: with W = b'(V - U),
+    (K - K1 - cf1 + cf2) W = (cs1 - cs2)(U - V) + Csum Vos."""
+    gain = 10 ** (params["ota_gain_db"] / 20)
+    cf2 = (params["cf2a"] + params["cf2b"]) / 2
+    cs2 = (sum(params["cs2a"]) + sum(params["cs2b"])) / 2
+    cs1 = sum(params["cs1"])
+    csum = params["cf1"] + cf2 + cs1 + cs2
+    leak = cf2 - params["cf1"] + csum / gain
+    return csum / ((cs1 - cs2) + ntf.B_PRIME * leak)
+
+
+@pytest.mark.parametrize("gain_db", [200.0, 60.0])
+def test_offset_gain_matches_dc_solution(ideal, gain_db):
+    params = dict(ideal, ota_gain_db=gain_db)
+    expected = dc_offset_gain(params)
+    assert expected == pytest.approx(9.33 if gain_db > 100 else 9.30, abs=0.01)
+    assert behaviour.offset_gain(params) == pytest.approx(expected, rel=5e-3)
+
+
+def test_offset_gain_follows_the_ratios(ideal):
+    # A larger Cs2 shrinks cs1 - cs2 and raises K; the run must follow the hand figure.
+    cs2 = [c * 1.2 for c in ideal["cs2a"]]
+    params = dict(ideal, cs2a=cs2, cs2b=cs2)
+    assert behaviour.offset_gain(params) == pytest.approx(dc_offset_gain(params), rel=5e-3)
+    assert behaviour.offset_gain(params) > behaviour.offset_gain(ideal) + 2
+
+
+def test_offset_gain_ignores_the_set_offset(ideal):
+    assert behaviour.offset_gain(dict(ideal, ota_offset_v=0.01)) == pytest.approx(behaviour.offset_gain(ideal),
+                                                                                 rel=2e-3)
+
+
+# GAIN
+@pytest.mark.parametrize("gain", [0.5, 0.97, 1.0, 1.05])
+def test_tone_gain_reads_a_known_gain(gain):
+    u = behaviour.tone(-6.0)
+    noise = np.random.default_rng(3).uniform(-0.05, 0.05, len(u))
+    assert behaviour.tone_gain_db(gain * np.roll(u, 1) + noise, u) == pytest.approx(20 * np.log10(gain), abs=0.01)
+
+
+def test_tone_gain_of_garbled_records_fails():
+    u = behaviour.tone(-6.0, 4096)
+    with pytest.raises(ValueError):
+        behaviour.tone_gain_db(u[:-1], u)
+    with pytest.raises(ValueError):
+        behaviour.tone_gain_db(np.where(np.arange(4096) == 7, np.nan, u), u)
+    with pytest.raises(ValueError):
+        behaviour.tone_gain_db(u, np.zeros(4096))
+    with pytest.raises(ValueError):
+        behaviour.tone_gain_db(u, u + 0.5 * np.sin(2 * np.pi * 101 / 4096 * np.arange(4096)))
+    with pytest.raises(ValueError):
+        behaviour.tone_gain_db(u, u, tone_bin=4096)
+
+
+def test_gain_error_of_the_ideal_loop_is_small(ideal):
+    assert abs(behaviour.gain_error_db(ideal)) < 0.01
+
+
+def test_gain_error_with_element_mismatch_stays_small():
+    # The input and the DAC share Cs1 and Cs2, so the feedforward loop keeps a unity STF with mismatch.
+    assert abs(behaviour.gain_error_db(MISMATCH)) < 0.01
+
+
 # DWA
 def test_dwa_pointer_sequence(ideal):
     counts = [2, 1, 3, 2, 0, 1, 2, 1]

@@ -19,6 +19,25 @@ def test_staircase_windows_centre_on_each_threshold():
         assert np.allclose(np.diff(window), blocks.STAIR)
 
 
+def test_window_covers_six_sigma_of_comparator_offset():
+    # 6 mV at the comparator is 21.2 mV in u through a summer gain of 0.283, so six sigma is 0.127 V
+    assert blocks.WINDOW_HALF_WIDTH == pytest.approx(0.127, abs=1e-3)
+    half = blocks.WINDOW_CYCLES * blocks.STAIR / 2
+    assert blocks.WINDOW_HALF_WIDTH <= half < blocks.WINDOW_HALF_WIDTH + blocks.STAIR
+    assert blocks.WINDOW_CYCLES % 2 == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_thresholds_at_six_sigma_are_found(sign):
+    # Offsets just inside six sigma, unequal and of both signs, each in its own window.
+    edge = sign * (blocks.WINDOW_HALF_WIDTH - blocks.STAIR / 2)
+    offsets = [edge, -0.5 * edge, 0.9 * edge]
+    levels, decisions = decisions_for([centre + offset for centre, offset in zip(blocks.CENTRES, offsets)])
+    found = blocks.staircase_thresholds(levels, decisions)
+    for threshold, centre, offset in zip(found, blocks.CENTRES, offsets):
+        assert threshold - centre == pytest.approx(offset, abs=blocks.STAIR / 2 + 1e-9)
+
+
 def test_staircase_pwl_moves_in_phase_2_with_the_sign_of_its_side():
     pwl = [float(x) for x in blocks.staircase_pwl([0.1, 0.3], -1).split()]
     times, values = pwl[0::2], pwl[1::2]

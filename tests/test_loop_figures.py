@@ -65,6 +65,27 @@ def test_figures_of_a_known_record():
     assert result["rms_ratio"] == pytest.approx(1.0, abs=1e-6)
 
 
+def test_mean_error_and_shaped_error_less_mean():
+    waves, run, u = synthetic_run()
+    result = loop.figures(waves, VDD, IDEAL)
+    assert result["mean_error_mv"] == pytest.approx(np.mean(run["v"] - u) * 1e3, abs=1e-6)
+    assert result["shaped_error_less_mean_dbfs"] == pytest.approx(
+        measure.shaped_error_dbfs(run["v"] - np.mean(run["v"] - u), u), abs=1e-9)
+
+
+def test_input_offset_reads_as_negative_mean_error():
+    # 30 mV of differential input that the decisions never saw: v - u falls by 30 mV, the plain
+    # shaped error rises and the figure without the mean stays put.
+    waves, _, _ = synthetic_run()
+    before = loop.figures(waves, VDD, IDEAL)
+    waves["inp"] = waves["inp"] + 0.015
+    waves["inn"] = waves["inn"] - 0.015
+    after = loop.figures(waves, VDD, IDEAL)
+    assert after["mean_error_mv"] - before["mean_error_mv"] == pytest.approx(-30.0, abs=1e-6)
+    assert after["shaped_error_dbfs"] > before["shaped_error_dbfs"] + 6
+    assert after["shaped_error_less_mean_dbfs"] == pytest.approx(before["shaped_error_less_mean_dbfs"], abs=1e-6)
+
+
 def test_rms_ratio_is_model_over_transistor():
     # The phase-2 kick of 0.3 V lies between the sampling instants and must not count.
     waves, _, _ = synthetic_run(kick=0.3)

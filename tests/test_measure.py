@@ -100,6 +100,42 @@ def test_shaped_error_refuses_short_or_unequal():
         measure.shaped_error_dbfs(np.zeros(256), np.zeros(255))
 
 
+def test_mean_error_known_answer_and_sign():
+    # v - u, not u - v: an output 4.69 mV above its input reads +4.69 mV
+    u = 0.4 * np.sin(2 * np.pi * np.arange(256) / 64)
+    assert measure.mean_error_mv(u + 4.69e-3, u) == pytest.approx(4.69, abs=1e-9)
+    assert measure.mean_error_mv(u, u + 4.69e-3) == pytest.approx(-4.69, abs=1e-9)
+    assert measure.mean_error_mv(u + 0.3, u) == pytest.approx(300.0, abs=1e-9)
+
+
+def test_mean_error_refuses_unequal_or_garbled():
+    with pytest.raises(ValueError):
+        measure.mean_error_mv(np.zeros(256), np.zeros(255))
+    with pytest.raises(ValueError):
+        measure.mean_error_mv(np.array([0.0, np.nan]), np.zeros(2))
+    with pytest.raises(ValueError):
+        measure.mean_error_mv(np.array([]), np.array([]))
+
+
+def test_shaped_error_less_mean_drops_only_the_mean():
+    # A DC error alone leaves nothing; a 0.09 V square wave of period 1024 keeps its in-band
+    # part whatever DC sits under it.
+    u = np.zeros(256)
+    assert measure.shaped_error_dbfs(u + 0.09, u, less_mean=True) < -200
+    square = np.where(np.arange(256) < 128, 0.09, -0.09)
+    clean = measure.shaped_error_dbfs(square, u, less_mean=True)
+    assert measure.shaped_error_dbfs(square + 0.05, u, less_mean=True) == pytest.approx(clean, abs=1e-9)
+    assert measure.shaped_error_dbfs(square + 0.05, u) > clean + 1
+    assert clean == pytest.approx(measure.shaped_error_dbfs(square, u), abs=1e-9)
+
+
+def test_shaped_error_less_mean_refuses_short_or_unequal():
+    with pytest.raises(ValueError):
+        measure.shaped_error_dbfs(np.zeros(50), np.zeros(50), less_mean=True)
+    with pytest.raises(ValueError):
+        measure.shaped_error_dbfs(np.zeros(256), np.zeros(255), less_mean=True)
+
+
 def test_average_power_catches_narrow_pulses():
     # 1 mW for 2 ns in every 1000 ns is 2 uW on average; a coarse grid would miss it.
     time = [0.0]
