@@ -4,6 +4,11 @@ OTA input offset in its resonator, one mismatch sample
 * feedback factor of one, so the differential output at the DC point is the OTA's input
 * offset times A/(1 + A), and the offset is minus the differential input there. A sample
 * off its DC point prints no offset, so the row fails.
+*
+* Every capacitor whose top plate moves between vcm and the summing node carries the
+* offset into the resonator, so the converter's output is offset by offset_gain x Vos
+* (mean of v - u). offset_gain is the model's behaviour.offset_gain on the design ratios,
+* and tests/test_offset_gain.py keeps the two equal.
 .include $ROOT/cells/whasel.spice
 
 .subckt offsetcfg vdd vcmref vrefpref vrefnref mux=0
@@ -86,8 +91,11 @@ op
 let vocm = 0.5*(v(x1.outp) + v(x1.outn))
 echo "vout_cm_v = $&vocm"
 let offset = -1000*(v(x1.inp_ota) - v(x1.inn_ota))
+let offset_gain = 9.33
+let converter = offset_gain*offset
 if abs(vocm - 0.6) lt 0.1
   echo "offset_mv = $&offset"
+  echo "converter_offset_mv = $&converter"
 end
 .endc
 .end
