@@ -56,28 +56,35 @@ xload0 dout0 0 cparasitic c=5f
 .ic v(sump)=0.6 v(sumn)=0.6 v(xsum.up)=0.6 v(xsum.un)=0.6 v(xsum.wp)=0.6 v(xsum.wn)=0.6
 .ic v(dout2)=0 v(dout2b)={vdd} v(dout1)=0 v(dout1b)={vdd} v(dout0)=0 v(dout0b)={vdd}
 
+* LATCH-EDGE TIME POINTS
+* This source drives nothing. Its corners are breakpoints every 0.2 ns from 755 to 765 ns of
+* each cycle, so the written waveforms resolve the comparators' gate charge and decisions.
+vedge edge 0 pwl(0 0 755n 0 755.2n 1 755.4n 0 755.6n 1 755.8n 0 756n 1 756.2n 0 756.4n 1 756.6n 0
++ 756.8n 1 757n 0 757.2n 1 757.4n 0 757.6n 1 757.8n 0 758n 1 758.2n 0 758.4n 1 758.6n 0 758.8n 1
++ 759n 0 759.2n 1 759.4n 0 759.6n 1 759.8n 0 760n 1 760.2n 0 760.4n 1 760.6n 0 760.8n 1 761n 0
++ 761.2n 1 761.4n 0 761.6n 1 761.8n 0 762n 1 762.2n 0 762.4n 1 762.6n 0 762.8n 1 763n 0 763.2n 1
++ 763.4n 0 763.6n 1 763.8n 0 764n 1 764.2n 0 764.4n 1 764.6n 0 764.8n 1 765n 0 {period} 0) r=0
+redge edge 0 1meg
+
+* The step and the decision instants are read from these waveforms by
+* benches/quantizer_step.py. ia and ib are each comparator's output inverters, both low in
+* reset, and one of them rises when the comparator decides.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1n 6.25u
-
-* SAMPLES AT THE LATCH EDGES OF CYCLES 1 TO 3
-let y = v(sump) - v(sumn)
-let taps = v(thp) - v(thn)
-meas tran y_low1 find y at=2317.5n
-meas tran y_high find y at=3880n
-meas tran y_low3 find y at=5442.5n
-meas tran taps_high find taps at=3880n
-
-let signal_step = 1000*(2*y_high - y_low1 - y_low3)/2
-let ladder_step = 1000*taps_high
-let step = signal_step
-if ladder_step lt signal_step
-  let step = ladder_step
-end
-let ratio = ladder_step/signal_step
-echo "signal_step_mv = $&signal_step"
-echo "ladder_step_mv = $&ladder_step"
-echo "step_ratio = $&ratio"
-echo "step_mv = $&step"
+let supply = v(vdd)
+let sump = v(sump)
+let sumn = v(sumn)
+let thp = v(thp)
+let thn = v(thn)
+let ia2 = v(xcmp2.ia)
+let ib2 = v(xcmp2.ib)
+let ia1 = v(xcmp1.ia)
+let ib1 = v(xcmp1.ib)
+let ia0 = v(xcmp0.ia)
+let ib0 = v(xcmp0.ib)
+wrdata quantizer_waves.txt supply sump sumn thp thn ia2 ib2 ia1 ib1 ia0 ib0
 .endc
 .end
