@@ -76,6 +76,31 @@ Comparator, summer and ladder
   0.5/1 um tail brought it to about 6 mV.
 - **'Timestep too small' at a latch edge** in some mismatch samples of the offset bench.
   The bench limits the step to 10 ns and the latch net carries its 20 fF wire load.
+- **Step read before the comparators drew their gate charge.** The quantizer bench read
+  the step at the latch edge. Read from the edge until the last comparator has decided, the
+  summer of Cu 360 fF with 1 pF reservoirs gave 150.8 mV at ss_cold (signal 150.8, ladder
+  155.1, decided 2.74 ns after the edge), because the comparators' input capacitance, about
+  118 fF per summing node with switched tails, took 13 % of the step. The bench now reports
+  the smallest signal or ladder step over that window. Attempts at ss_cold:
+
+  - 100 pF reservoirs: the tracking switches could not charge them, and the step fell to
+    0.92 of its edge value at best;
+  - summer twice as large with 2 pF reservoirs: 161.4 mV; three times with 3 pF: 166.3 mV;
+  - four times with 4 pF and 1.3 pF taps: signal 170.1 mV, but the ladder held the step to
+    163.6 mV (162.2 at ss_cold_bcs);
+  - crossed-pair comparator (about 58 fF a summing node) on the old summer: 160.2 mV
+    (157.5 at ss_cold_bcs); with a summer twice as large, 162.3 mV, held by the 500 fF taps.
+
+  Kept: the crossed-pair comparator with Cu 1.08 pF, Cw 2.57 pF, 4 pF reservoirs, 4 um
+  switches, 1.3 pF taps and the ladder step at 174.5 mV, which gives 169.8 to 171.5 mV at the
+  eight corners of the quantizer bench, with signal and ladder within 0.3 % of each other
+  at the decision.
+- **Route fault no longer caught.** On the three-times summer, 100 fF more on each summing
+  node moved the step by only 4 mV (166.6 mV at ss_cold, 165.6 at ss_cold_bcs). No summer
+  that keeps 168 mV during the decision leaves 100 fF visible: Cu 720 fF with 6 pF
+  reservoirs gave 167.5 mV and still 161.4 mV with the slip. The planted fault was
+  re-derived at the fraction of Cu it had before (0.28 Cu, 300 fF), which gives 158.6 to
+  158.9 mV at ss_cold, tt and ff_hot.
 
 Whole loop
 ----------
