@@ -1,21 +1,30 @@
 .subckt comparator sp sn rp rn latch q qb vdd vss
 
-* TAILS
-* Each pair has its own tail, so a common-mode difference between the summing node and the
-* taps no longer steers current from one pair to the other. With one shared tail, 15 mV of
-* difference scaled the threshold by 14 %, with two by 3.6 %.
-* Weak tails keep the input pairs near weak inversion while da and db fall, so their gain
-* hides the latch offset. With a 2 um tail the offset sigma at ff_hot was 8.7 mV.
-xtails tails latch vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; resolves in 3.4 ns at ss_cold
-xtailr tailr latch vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* BIAS
+* A static reference of about 0.1 uA is mirrored up to the tail sinks, so the three comparators
+* spend well under a microwatt on it. bias is reached only by gates and carries its own
+* decoupling against the sink drains' kick at the latch edge.
+xref bias vss vdd vdd sg13_lv_pmos w=0.15u l=56u as=0.05p ad=0.05p ps=0.98u pd=0.98u     ; long, sets the reference
+xdiode bias bias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdecap bias vss cap_cmim w=6u l=6u                                                        ; 55 fF
+
+* TAIL SINKS
+* Each pair works against a constant sink. A switched tail in triode followed the common mode
+* of its pair, so the other comparators' kickback on the summing node moved the threshold.
+xsinka sinka bias vss vss sg13_lv_nmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; 24 to 1, about 2.4 uA
+xsinkb sinkb bias vss vss sg13_lv_nmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xswa taila latch sinka vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drops a few mV, keeps the sink saturated
+xswb tailb latch sinkb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT PAIRS
-* sp and rn share drain da, sn and rp share db, so q rises when sp-sn > rp-rn. The two
-* pairs must stay the same size, because their gm ratio scales every threshold.
-xs1 da sp tails vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; 4.8 um2, 3.6 mV sigma from both pairs
-xr1 da rn tailr vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xs2 db sn tails vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xr2 db rp tailr vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Crossed, so that each pair compares a signal input with a reference input and is balanced at
+* the threshold. A tail mismatch then scales a small current difference, where uncrossed
+* pairs at an outer threshold steered most of their tail and moved it one for one.
+* sp and rn pull da, sn and rp pull db, so q rises when sp - sn > rp - rn.
+xa1 da sp taila vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; 4.8 um2, 3.6 mV sigma from both pairs
+xa2 db rp taila vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xb1 da rn tailb vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xb2 db sn tailb vss sg13_lv_nmos w=3u l=1.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * REGENERATIVE LATCH
 xn1 oa ob da vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; 2.5 mV sigma referred to the input
@@ -27,8 +36,8 @@ xp2 ob oa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The tails are pulled to vdd as well. Left floating, a tail creeps up for hundreds of ns after
 * the latch falls, and the input gates hand their charge to the summing node after p2e has
 * released it (20 mV of common mode at ss_cold).
-xrts tails latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small, has 30 ns before p2e opens
-xrtr tailr latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrta taila latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small, has 30 ns before p2e opens
+xrtb tailb latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrc da latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrd db latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xra oa latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -61,8 +70,11 @@ xwda da vss cparasitic c=1.5f                    ; two drains and a source, 8 um
 xwdb db vss cparasitic c=1.5f
 xwoa oa vss cparasitic c=2f                      ; cross-coupled gates and the buffer, 10 um
 xwob ob vss cparasitic c=2f
-xwts tails vss cparasitic c=1f
-xwtr tailr vss cparasitic c=1f
+xwta taila vss cparasitic c=1f
+xwtb tailb vss cparasitic c=1f
+xwsa sinka vss cparasitic c=1f
+xwsb sinkb vss cparasitic c=1f
+xwbias bias vss cparasitic c=2f
 xwia ia vss cparasitic c=0.5f
 xwib ib vss cparasitic c=0.5f
 xwqm qm vss cparasitic c=0.3f
