@@ -84,9 +84,10 @@ let nominal[2] = 0.6
 * BISECTION
 * Each comparator in turn, first with all three latching at 755 ns (cases 0 to 2) and then with
 * the other two at 775 ns (cases 3 to 5). The late latches still fall at 1500 ns, because a
-* later fall leaves their gate charge on the summing node after p2e opens at 1530 ns. u is bisected seven times over 44.8 mV around its
-* nominal threshold, so the last bracket is 0.1 mV of y. Each trial prints y = sump - sumn at
-* 754 ns of the second cycle and the decision, read at 774 ns before a late latch edge.
+* later fall leaves their gate charge on the summing node after p2e opens at 1530 ns.
+* u is bisected six times over 22.4 mV around the nominal threshold, so the last bracket is
+* 0.1 mV of y. Each trial prints y = sump - sumn at 754 ns of the second cycle and the
+* decision, read at 774 ns before a late latch edge.
 let case = 0
 while case lt 6
   let k = case % 3
@@ -104,10 +105,10 @@ while case lt 6
     alter @vlatch2[pulse] = [ 0 $rail 775n 2n 2n 723n 1562.5n ]
   end
 
-  let low = nominal[k] - 22.4m
-  let high = nominal[k] + 22.4m
+  let low = nominal[k] - 11.2m
+  let high = nominal[k] + 11.2m
   let step = 0
-  while step lt 7
+  while step lt 6
     let u = (low + high)/2
     let plus = 0.6 + u/2
     let minus = 0.6 - u/2

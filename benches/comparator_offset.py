@@ -16,8 +16,8 @@ EDGE_TIME = 755e-9        # latch edge, where the inputs are read
 DECISION_TIME = 790e-9
 
 TAP = 0.171               # nominal ladder step at the comparator inputs
-COARSE_SPAN, COARSE_STEP = 0.045, 0.003
-FINE_SPAN, FINE_STEP = 0.004, 0.00025
+COARSE_SPAN, COARSE_STEP = 0.045, 0.005
+FINE_SPAN, FINE_STEP = 0.0035, 0.00025
 
 # Figure names by comparator (dout0 to dout2). offset_mv holds the comparator whose offset
 # spreads most: the upper one in the 30-sample run at ss_cold.
