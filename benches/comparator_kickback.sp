@@ -86,7 +86,8 @@ let nominal[2] = 0.6
 * the other two at 775 ns (cases 3 to 5). The late latches still fall at 1500 ns, because a
 * later fall leaves their gate charge on the summing node after p2e opens at 1530 ns.
 * u is bisected six times over 22.4 mV around the nominal threshold, so the last bracket is
-* 0.1 mV of y. Each trial prints y = sump - sumn at 754 ns of the second cycle and the
+* 0.1 mV of y. A threshold more than 3.2 mV of y from nominal is never bracketed and fails
+* the bench. Each trial prints y = sump - sumn at 754 ns of the second cycle and the
 * decision, read at 774 ns before a late latch edge.
 let case = 0
 while case lt 6

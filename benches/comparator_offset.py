@@ -19,8 +19,10 @@ TAP = 0.171               # nominal ladder step at the comparator inputs
 COARSE_SPAN, COARSE_STEP = 0.045, 0.005
 FINE_SPAN, FINE_STEP = 0.0035, 0.00025
 
-# Figure names by comparator (dout0 to dout2). offset_mv holds the comparator whose offset
-# spreads most: the upper one in the 30-sample run at ss_cold.
+# Figure names by comparator (dout0 to dout2). offset_mv holds the comparator whose mean +- 3 sigma
+# reaches furthest from zero, the upper one in the 30-sample run at ss_cold (-20.3 mV). The outer
+# two sit about 8 mV inside their taps here, because the decoupled taps sag with the kickback while
+# the 200 ohm source holds sp and sn. The middle one is centred with the largest sigma (5.0 mV).
 FIGURES = ("offset_lower_mv", "offset_middle_mv", "offset_mv")
 REFERENCES = ("lower", None, "upper")
 
