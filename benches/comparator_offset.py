@@ -19,11 +19,10 @@ TAP = 0.171               # nominal ladder step at the comparator inputs
 COARSE_SPAN, COARSE_STEP = 0.045, 0.005
 FINE_SPAN, FINE_STEP = 0.0035, 0.00025
 
-# Figure names by comparator (dout0 to dout2). offset_mv holds the comparator whose mean +- 3 sigma
-# reaches furthest from zero, the upper one in the 30-sample run at ss_cold (-20.3 mV). The outer
-# two sit about 8 mV inside their taps here, because the decoupled taps sag with the kickback while
-# the 200 ohm source holds sp and sn. The middle one is centred with the largest sigma (5.0 mV).
-FIGURES = ("offset_lower_mv", "offset_middle_mv", "offset_mv")
+# Figure names by comparator (dout0 to dout2). offset_mv holds the middle comparator, whose
+# spread is the largest in the 30-sample run at ss_cold (sigma 5.03 mV, against 4.23 and
+# 3.86 mV for the upper and lower ones).
+FIGURES = ("offset_lower_mv", "offset_mv", "offset_upper_mv")
 REFERENCES = ("lower", None, "upper")
 
 
@@ -36,31 +35,35 @@ def pwl(levels, sign):
 
 
 def run(folder, levels, vdd):
-    """Decisions and inputs at every latch edge; inputs[k] is (sp - sn) - (rp - rn) of comparator k."""
-    tokens = {"@STAIRCASE_P@": pwl(levels, 1), "@STAIRCASE_N@": pwl(levels, -1),
-              "@TSTOP@": f"{len(levels) * PERIOD:.5e}"}
+    """Inputs and decisions at every latch edge; levels[k] is comparator k's staircase, and
+    inputs[k] its (sp - sn) - (rp - rn)."""
+    tokens = {"@TSTOP@": f"{len(levels[0]) * PERIOD:.5e}"}
+    for k in range(3):
+        tokens[f"@STAIRCASE_P{k}@"] = pwl(levels[k], 1)
+        tokens[f"@STAIRCASE_N{k}@"] = pwl(levels[k], -1)
     blocks.run_deck("comparator_offset.sp", folder, tokens)
     waves = measure.read_waveforms(pathlib.Path(folder) / "comparator_offset" / "staircase.txt")
-    edges = np.arange(len(levels)) * PERIOD + EDGE_TIME
-    signal = measure.sample(waves["time"], waves["input"], edges)
-    inputs = [signal - (measure.sample(waves["time"], waves[name], edges) if name else 0.0) for name in REFERENCES]
+    edges = np.arange(len(levels[0])) * PERIOD + EDGE_TIME
+    signals = [measure.sample(waves["time"], waves[f"input{k}"], edges) for k in range(3)]
+    inputs = [signals[k] - (measure.sample(waves["time"], waves[name], edges) if name else 0.0)
+              for k, name in enumerate(REFERENCES)]
     bits = [measure.sample(waves["time"], waves[f"dout{k}"], edges - EDGE_TIME + DECISION_TIME) for k in range(3)]
-    return signal, inputs, measure.decisions(np.asarray(bits) / 2 + vdd / 2, vdd)
+    return signals, inputs, measure.decisions(np.asarray(bits) / 2 + vdd / 2, vdd)
 
 
 def main():
     folder = pathlib.Path(bench_env.environment("SIGNOFF_DIR", "comparator_offset"))
     vdd = float(bench_env.environment("SIGNOFF_VDD", "comparator_offset"))
 
-    coarse = thresholds.staircase((-TAP, 0.0, TAP), COARSE_SPAN, COARSE_STEP)
-    signal, _, high = run(folder / "coarse", coarse, vdd)
-    centres = [thresholds.flip_offset(signal, high[k]) for k in range(3)]
+    nominal = (-TAP, 0.0, TAP)
+    coarse = [thresholds.staircase((centre,), COARSE_SPAN, COARSE_STEP) for centre in nominal]
+    signals, _, high = run(folder / "coarse", coarse, vdd)
+    centres = [thresholds.flip_offset(signals[k], high[k]) for k in range(3)]
 
     # A comparator that found no single flip keeps its nominal window and prints nothing.
     found = [centre is not None for centre in centres]
-    nominal = (-TAP, 0.0, TAP)
-    fine = thresholds.staircase([centre if centre is not None else nominal[k] for k, centre in enumerate(centres)],
-                                FINE_SPAN, FINE_STEP)
+    fine = [thresholds.staircase((centre if centre is not None else nominal[k],), FINE_SPAN, FINE_STEP)
+            for k, centre in enumerate(centres)]
     _, inputs, high = run(folder / "fine", fine, vdd)
     for k in range(3):
         offset = thresholds.flip_offset(inputs[k], high[k])

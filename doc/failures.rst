@@ -211,11 +211,26 @@ Corners of the loop
   - the same with 1.5/1.2 um input devices: 0.8 and 1.3 mV, but an offset sigma of 7.76 mV.
 
   With ideal current sinks under crossed pairs F is 0.9 mV (1.3), which is the compression
-  of the summing node by the other comparators' gate charge. The crossed pairs over
-  mirrored sinks have not been run in the 256-cycle loop, so they are not in the cells yet.
-  With the loop at trtol 4 (below) no decision of the CI run disagrees by more than 2 mV at
-  any corner, so the row is met, but the shift is still there in the threshold deck and a
-  run with another input can meet it.
+  of the summing node by the other comparators' gate charge. The cells now have crossed
+  pairs over mirrored sinks, with one reference of about 0.1 uA a comparator mirrored 24 to
+  1 (0.38 uW more for the three at tt). The ``comparator_kickback`` bench (real summer,
+  ladder and three comparators, each threshold bisected to 0.1 mV with all latching
+  together and with the other two 20 ns late) gives 1.49, 1.49, 1.20 and 1.39 mV at tt,
+  ss_cold, ss_hot and ff_hot on the summer of Cu 360 fF, against its 2 mV row. The first
+  sinks, 40 to 1 at about 10 uA, pulled the tail of the low-common-mode pair to 40 mV at
+  ss_cold and left the sink in triode; 2.4 uA and a 2 um latch switch leave about 100 mV.
+- **Kickback bench read the wrong thresholds.** A trial of one cycle from reset put the old
+  cell's outer threshold at -171.6 mV, where a 70-cycle ramp gives -169.3 mV; two cycles a
+  trial reproduce the ramp for the old and the new cell. Late latches that also fell 20 ns
+  late left their gate charge on the summing node when p2e opened, which inflated the shift,
+  so they rise late but fall on time.
+- **Offset bench of the three comparators on one input.** With sp and sn shared behind one
+  200 ohm source, as on the summing node, the outer comparators sat 2.0 mV inside their taps
+  at ss_cold without mismatch, from the other comparators' kickback on a node of 20 fF, and
+  the three windows ran one after the other: 74 CPU-minutes for 30 samples. Each comparator
+  now has its own staircase source, the three windows run at once (55 s a sample at ss_cold
+  against 148 s), and the outer comparators sit 1.0 mV inside their taps. The coupling
+  through the real summing node is held by the kickback bench.
 - **Loop run time doubled.** The latch-edge time points and wire loads raised the run to
   about 423 time points a cycle, 55 to 63 CPU-minutes a corner on the schematic core and
   about 80 on the extracted core. On 24-cycle runs at tt the clock edges cost 25 to 40
