@@ -24,26 +24,28 @@ def environment(name):
 
 
 # QUANTIZER STAIRCASE
-# u steps by 10 mV a cycle through a window around each nominal threshold, after two cycles
-# that let the summer and latches leave their initial state. Each window spans six sigma of
-# the widest comparator offset spread on either side, taken to u through the summer, whose
-# gain for u is the 170 mV quantizer step over the 0.6 V threshold spacing. Each cycle of
-# window costs about a second of staircase run in every model sample.
+# u steps once a cycle through a window around each threshold, after two cycles that let
+# the summer and latches leave their initial state. A coarse pass covers six sigma of the
+# widest comparator offset spread on either side of each nominal threshold, taken to u
+# through the summer, whose gain for u is the 170 mV quantizer step over the 0.6 V threshold
+# spacing. A fine pass then steps through the coarse pass's bracket. Each cycle costs about a
+# second of staircase run in every model sample.
 PERIOD = 1562.5e-9
 STEP_TIME = 1000e-9       # u moves in phase 2, after the decision is held
 DECISION_TIME = 785e-9    # before phi2
 LEAD_CYCLES = 2
-STAIR = 0.01
 CENTRES = (-0.6, 0.0, 0.6)
 COMPARATOR_OFFSET_SIGMA = 6e-3  # V at the comparator input, widest connection
 SUMMER_GAIN = 0.170 / 0.6
 WINDOW_HALF_WIDTH = 6 * COMPARATOR_OFFSET_SIGMA / SUMMER_GAIN
+STAIR = 0.02              # coarse pass
 WINDOW_CYCLES = 2 * math.ceil(WINDOW_HALF_WIDTH / STAIR)
+FINE_STAIR = 0.002        # 0.57 mV at the comparator
+FINE_CYCLES = 2 * math.ceil((STAIR / 2 + FINE_STAIR) / FINE_STAIR)
 
 
-def staircase_levels():
-    levels = [centre - WINDOW_CYCLES / 2 * STAIR + (j + 0.5) * STAIR
-              for centre in CENTRES for j in range(WINDOW_CYCLES)]
+def staircase_levels(centres=CENTRES, stair=STAIR, cycles=WINDOW_CYCLES):
+    levels = [centre - cycles / 2 * stair + (j + 0.5) * stair for centre in centres for j in range(cycles)]
     return [levels[0]] * LEAD_CYCLES + levels
 
 
@@ -55,16 +57,16 @@ def staircase_pwl(levels, sign):
     return " ".join(f"{time:.5e} {0.6 + sign * level / 2:.6f}" for time, level in points)
 
 
-def staircase_thresholds(levels, decisions):
+def staircase_thresholds(levels, decisions, cycles=WINDOW_CYCLES):
     """Threshold in u of comparator k, midway between its last low and first high decision in
     window k; decisions has one row per comparator and one column per cycle."""
     decisions = np.asarray(decisions, dtype=bool)
-    if decisions.shape != (3, len(levels)) or len(levels) != LEAD_CYCLES + 3 * WINDOW_CYCLES:
+    if decisions.shape != (3, len(levels)) or len(levels) != LEAD_CYCLES + 3 * cycles:
         raise ValueError("need three comparators' decisions for every cycle of the staircase")
     thresholds = []
     for k in range(3):
-        start = LEAD_CYCLES + k * WINDOW_CYCLES
-        window = decisions[k, start:start + WINDOW_CYCLES]
+        start = LEAD_CYCLES + k * cycles
+        window = decisions[k, start:start + cycles]
         flips = np.flatnonzero(np.diff(window.astype(int)))
         if window[0] or not window[-1] or len(flips) != 1:
             raise ValueError(f"comparator {k} does not flip once inside its window")
@@ -133,19 +135,26 @@ def bank_parameters(figures, deck="capbank_ratios.sp"):
     }
 
 
-def comparator_offsets(folder):
-    """Each comparator's threshold in y less its nominal (k - 1) x 0.6 V, through the real summer."""
-    levels = staircase_levels()
+def staircase_pass(folder, name, levels):
+    """Runs the staircase deck on LEVELS in its own subfolder and returns the decisions."""
     stop = len(levels) * PERIOD
     tokens = {"@STAIRCASE_P@": staircase_pwl(levels, 1), "@STAIRCASE_N@": staircase_pwl(levels, -1),
               "@TSTOP@": f"{stop:.5e}"}
+    folder = pathlib.Path(folder) / name
     run_deck("quantizer_offsets.sp", folder, tokens)
-    waves = measure.read_waveforms(pathlib.Path(folder) / "quantizer_offsets" / "staircase.txt")
+    waves = measure.read_waveforms(folder / "quantizer_offsets" / "staircase.txt")
     instants = np.arange(len(levels)) * PERIOD + DECISION_TIME
     bits = [measure.sample(waves["time"], waves[f"dout{k}"], instants) for k in range(3)]
-    vdd = float(environment("SIGNOFF_VDD"))
-    thresholds = staircase_thresholds(levels, measure.decisions(bits, vdd))
-    return [threshold - centre for threshold, centre in zip(thresholds, CENTRES)]
+    return measure.decisions(bits, float(environment("SIGNOFF_VDD")))
+
+
+def comparator_offsets(folder):
+    """Each comparator's threshold in y less its nominal (k - 1) x 0.6 V, through the real summer."""
+    levels = staircase_levels()
+    coarse = staircase_thresholds(levels, staircase_pass(folder, "coarse", levels))
+    levels = staircase_levels(coarse, FINE_STAIR, FINE_CYCLES)
+    fine = staircase_thresholds(levels, staircase_pass(folder, "fine", levels), FINE_CYCLES)
+    return [threshold - centre for threshold, centre in zip(fine, CENTRES)]
 
 
 def phase2_noise(figures, deck="ota_noise.sp"):

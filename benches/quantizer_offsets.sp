@@ -29,9 +29,9 @@ rp2eb p2eb_drive p2eb 200
 rlatch latch_drive latch 200
 
 * INPUT STAIRCASE AND OTA OUTPUT
-* u steps once a cycle in phase 2, 10 mV at a time, through a window of 0.2 V around each
-* nominal threshold (-0.6, 0 and +0.6 V), one window after the other. w stays at vcm, so
-* each comparator's threshold in u is its threshold in y.
+* u steps once a cycle in phase 2 through a window around each threshold (-0.6, 0 and
+* +0.6 V nominal), one window after the other. The steps and windows of each pass come from
+* benches/blocks.py. w stays at vcm, so each comparator's threshold in u is its threshold in y.
 vinp inp_drive 0 pwl(@STAIRCASE_P@)
 vinn inn_drive 0 pwl(@STAIRCASE_N@)
 rinp inp_drive inp 200

@@ -4,9 +4,17 @@ import pytest
 from benches import blocks
 
 
-def decisions_for(thresholds):
-    levels = blocks.staircase_levels()
+def decisions_for(thresholds, levels=None):
+    levels = blocks.staircase_levels() if levels is None else levels
     return levels, np.array([[level > threshold for level in levels] for threshold in thresholds])
+
+
+def two_passes(thresholds):
+    """Coarse then fine pass on ideal comparators at THRESHOLDS, as comparator_offsets runs them."""
+    levels, decisions = decisions_for(thresholds)
+    coarse = blocks.staircase_thresholds(levels, decisions)
+    levels, decisions = decisions_for(thresholds, blocks.staircase_levels(coarse, blocks.FINE_STAIR, blocks.FINE_CYCLES))
+    return coarse, blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES)
 
 
 def test_staircase_windows_centre_on_each_threshold():
@@ -36,6 +44,9 @@ def test_thresholds_at_six_sigma_are_found(sign):
     found = blocks.staircase_thresholds(levels, decisions)
     for threshold, centre, offset in zip(found, blocks.CENTRES, offsets):
         assert threshold - centre == pytest.approx(offset, abs=blocks.STAIR / 2 + 1e-9)
+    _, fine = two_passes([centre + offset for centre, offset in zip(blocks.CENTRES, offsets)])
+    for threshold, centre, offset in zip(fine, blocks.CENTRES, offsets):
+        assert threshold - centre == pytest.approx(offset, abs=blocks.FINE_STAIR / 2 + 1e-9)
 
 
 def test_staircase_pwl_moves_in_phase_2_with_the_sign_of_its_side():
@@ -46,15 +57,36 @@ def test_staircase_pwl_moves_in_phase_2_with_the_sign_of_its_side():
 
 
 def test_thresholds_found_midway_for_unequal_offsets():
-    levels, decisions = decisions_for([-0.6 + 0.02, 0.0 - 0.041, 0.6 + 0.003])
-    found = blocks.staircase_thresholds(levels, decisions)
+    levels, decisions = decisions_for([-0.6 + 0.02, 0.0 - 0.041, 0.6 + 0.003], blocks.staircase_levels(stair=0.01, cycles=20))
+    found = blocks.staircase_thresholds(levels, decisions, 20)
     assert found == pytest.approx([-0.58, -0.04, 0.6], abs=1e-9)
 
 
 def test_thresholds_in_the_other_order():
-    levels, decisions = decisions_for([-0.6 - 0.033, 0.0 + 0.012, 0.6 - 0.021])
-    found = blocks.staircase_thresholds(levels, decisions)
+    levels, decisions = decisions_for([-0.6 - 0.033, 0.0 + 0.012, 0.6 - 0.021], blocks.staircase_levels(stair=0.01, cycles=20))
+    found = blocks.staircase_thresholds(levels, decisions, 20)
     assert found == pytest.approx([-0.63, 0.01, 0.58], abs=1e-9)
+
+
+@pytest.mark.parametrize("thresholds", [[-0.6 + 0.0123, 0.0 - 0.0871, 0.6 + 0.0049],
+                                        [-0.6 - 0.1049, 0.0 + 0.0311, 0.6 - 0.0007]])
+def test_fine_pass_finds_each_threshold_within_a_millivolt(thresholds):
+    coarse, fine = two_passes(thresholds)
+    assert coarse == pytest.approx(thresholds, abs=blocks.STAIR / 2)
+    assert fine == pytest.approx(thresholds, abs=blocks.FINE_STAIR / 2 + 1e-9)
+    assert np.max(np.abs(np.array(fine) - thresholds)) < np.max(np.abs(np.array(coarse) - thresholds))
+
+
+def test_fine_window_spans_the_coarse_bracket():
+    # A threshold just inside either end of the coarse bracket still flips inside the fine window.
+    for side in (1, -1):
+        coarse_reading = 0.6 + 0.01
+        threshold = coarse_reading + side * (blocks.STAIR / 2 - 1e-4)
+        levels, decisions = decisions_for([-0.6, 0.0, threshold],
+                                          blocks.staircase_levels((-0.6, 0.0, coarse_reading), blocks.FINE_STAIR,
+                                                                  blocks.FINE_CYCLES))
+        found = blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES)[2]
+        assert found == pytest.approx(threshold, abs=blocks.FINE_STAIR / 2)
 
 
 def test_a_comparator_that_falls_fails():
