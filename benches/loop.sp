@@ -90,6 +90,7 @@ save v(xdut.outp) v(xdut.outn) v(xdut.xnet.sump) v(xdut.xnet.sumn) v(xdut.xnet.t
 + v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(vdd) v(vrefp_source) v(vrefn_source) v(vcm_source)
 + i(vdd) i(vrp) i(vrn) i(vcms)
 run
+* time points, iterations and load, factor and solve times, into loop.log
 rusage all
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
