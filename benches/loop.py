@@ -50,7 +50,12 @@ def write_deck(folder, vdd):
 
 def rms_ratio(u, w, params):
     """Model over transistor rms of the differential OTA output at the end of phi1, from the same
-    input samples and the same reset state, with the thermal noise left out as in the transient."""
+    input samples and the same reset state, with the thermal noise left out as in the transient.
+
+    The two runs part at the first decision whose comparator input lies within the model's error
+    of its threshold, and from there the ratio compares two trajectories. On the saved tt and
+    ff_hot runs of this bench (extracted core), draws of the model's thresholds within 1 mV in y
+    and of its DAC level within 0.2 % gave a ratio of 1.022 and 1.007 with a sigma of 3 %."""
     model = behaviour.simulate(u, params, dwa=True, noise_seed=None)["w"]
     w = np.asarray(w, dtype=float)
     if len(model) != len(w) or not np.any(w):
