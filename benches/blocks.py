@@ -57,9 +57,14 @@ def staircase_pwl(levels, sign):
     return " ".join(f"{time:.5e} {0.6 + sign * level / 2:.6f}" for time, level in points)
 
 
-def staircase_thresholds(levels, decisions, cycles=WINDOW_CYCLES):
-    """Threshold in u of comparator k, midway between its last low and first high decision in
-    window k; decisions has one row per comparator and one column per cycle."""
+def staircase_thresholds(levels, decisions, cycles=WINDOW_CYCLES, single_flip=True):
+    """Threshold in u of comparator k in window k, after as many levels as it decided low;
+    decisions has one row per comparator and one column per cycle.
+
+    The coarse pass must flip once, where this is midway between the last low and the first
+    high decision. In 2 mV steps a comparator can decide against its input within about 2 mV
+    of its threshold, because its decision follows its previous one, so the fine pass counts
+    its low decisions instead."""
     decisions = np.asarray(decisions, dtype=bool)
     if decisions.shape != (3, len(levels)) or len(levels) != LEAD_CYCLES + 3 * cycles:
         raise ValueError("need three comparators' decisions for every cycle of the staircase")
@@ -67,10 +72,10 @@ def staircase_thresholds(levels, decisions, cycles=WINDOW_CYCLES):
     for k in range(3):
         start = LEAD_CYCLES + k * cycles
         window = decisions[k, start:start + cycles]
-        flips = np.flatnonzero(np.diff(window.astype(int)))
-        if window[0] or not window[-1] or len(flips) != 1:
+        flips = np.count_nonzero(np.diff(window.astype(int)))
+        if window[0] or not window[-1] or (single_flip and flips != 1):
             raise ValueError(f"comparator {k} does not flip once inside its window")
-        first_high = start + flips[0] + 1
+        first_high = start + cycles - np.count_nonzero(window)
         thresholds.append(0.5 * (levels[first_high - 1] + levels[first_high]))
     return thresholds
 
@@ -153,7 +158,7 @@ def comparator_offsets(folder):
     levels = staircase_levels()
     coarse = staircase_thresholds(levels, staircase_pass(folder, "coarse", levels))
     levels = staircase_levels(coarse, FINE_STAIR, FINE_CYCLES)
-    fine = staircase_thresholds(levels, staircase_pass(folder, "fine", levels), FINE_CYCLES)
+    fine = staircase_thresholds(levels, staircase_pass(folder, "fine", levels), FINE_CYCLES, single_flip=False)
     return [threshold - centre for threshold, centre in zip(fine, CENTRES)]
 
 

@@ -14,7 +14,7 @@ def two_passes(thresholds):
     levels, decisions = decisions_for(thresholds)
     coarse = blocks.staircase_thresholds(levels, decisions)
     levels, decisions = decisions_for(thresholds, blocks.staircase_levels(coarse, blocks.FINE_STAIR, blocks.FINE_CYCLES))
-    return coarse, blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES)
+    return coarse, blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES, single_flip=False)
 
 
 def test_staircase_windows_centre_on_each_threshold():
@@ -87,6 +87,23 @@ def test_fine_window_spans_the_coarse_bracket():
                                                                   blocks.FINE_CYCLES))
         found = blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES)[2]
         assert found == pytest.approx(threshold, abs=blocks.FINE_STAIR / 2)
+
+
+def test_fine_pass_counts_the_low_decisions_of_a_comparator_that_hesitates():
+    # One high and one low out of order, as comparator 0 of a mismatch sample at tt gave:
+    # 000000101111 over -0.651 to -0.629 reads as seven lows, so between -0.639 and -0.637.
+    coarse = [-0.64, 0.0, 0.6]
+    levels = blocks.staircase_levels(coarse, blocks.FINE_STAIR, blocks.FINE_CYCLES)
+    _, decisions = decisions_for([-0.638, 0.0005, 0.6011], levels)
+    start = blocks.LEAD_CYCLES
+    decisions[0, start:start + blocks.FINE_CYCLES] = [c == "1" for c in "000000101111"]
+    found = blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES, single_flip=False)
+    assert found == pytest.approx([-0.638, 0.0, 0.602], abs=1e-9)
+    with pytest.raises(ValueError, match="comparator 0"):
+        blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES)
+    decisions[0, start + blocks.FINE_CYCLES - 1] = False
+    with pytest.raises(ValueError, match="comparator 0"):
+        blocks.staircase_thresholds(levels, decisions, blocks.FINE_CYCLES, single_flip=False)
 
 
 def test_a_comparator_that_falls_fails():
