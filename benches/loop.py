@@ -63,6 +63,17 @@ def rms_ratio(u, w, params):
     return float(np.sqrt(np.mean(model ** 2)) / np.sqrt(np.mean(w ** 2)))
 
 
+def step_error(u, w, counts, params):
+    """Rms of the model's one-cycle prediction error of w over the rms of w, each cycle started
+    from the transistor's own w and decision, so that no earlier decision carries over."""
+    w = np.asarray(w, dtype=float)
+    if len(w) < 2 or not np.any(w[1:]):
+        raise ValueError("need two or more transistor samples, not all zero")
+    predicted = behaviour.simulate(u, params, dwa=True, noise_seed=None, replay=(w, counts))["w"]
+    error = predicted[:-1] - w[1:]
+    return float(np.sqrt(np.mean(error ** 2)) / np.sqrt(np.mean(w[1:] ** 2)))
+
+
 def figures(waves, vdd, params):
     time = waves["time"]
     starts = cycle_starts()
@@ -90,6 +101,7 @@ def figures(waves, vdd, params):
         "ladder_step_mv": float(np.mean(ladder)) * 1e3,
         "ota_end_phi1_rms_v": float(np.sqrt(np.mean(w ** 2))),
         "rms_ratio": rms_ratio(u, w, params),
+        "model_step_error": step_error(u, w, measure.decisions(bits, vdd).sum(axis=0), params),
     }
 
 

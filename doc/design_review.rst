@@ -215,3 +215,69 @@ the named bench on the schematic unless the row says otherwise.
        because the layout adds 0.42 fF of strap capacitance to CI and Cf2.
      - ``capbank_ratios`` on the extracted bank: zero term 0.00263 at tt, 0.00261 at ss
        and 0.00265 at ff_hot, inside its 0.0023 to 0.0028 row.
+
+Review of the signed-off modulator
+----------------------------------
+
+The signed-off design was read cell by cell and bench by bench, with the loop waveforms of a
+clean-clone CI run, and three benches were rerun with variants at ss_cold on the schematic.
+Each finding came with a failing case. The figures after the fix are from ``signoff sim``
+runs of the named bench (schematic comparator, summer and ladder; extracted OTA and bank)
+unless the row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - ``comparator_offset.sp`` tied rp to rn, so the row saw only the middle comparator.
+       With rp - rn = +171 mV, as the upper comparator is connected, mean -+ 3 sigma was
+       -31.0 to +30.3 mV (sigma 10.2 mV) at ss_cold, and one 8-sample run reached
+       +40.5 mV, because each pair's own weak tail moved an outer threshold one for one.
+       The lower threshold also moved by 4.7 to 7.2 mV with the other comparators'
+       decision timing.
+     - Crossed input pairs over mirrored sinks, so each pair is balanced at its own
+       threshold and works against a constant current. The offset bench drives all three
+       comparators as connected, on the real ladder, and the locked row holds the one with
+       the largest spread. The model's threshold staircase covers six sigma of 6 mV.
+     - ``comparator_offset`` at ss_cold, 30 samples: middle -15.0 to 15.2 mV (sigma
+       5.03 mV, locked row), upper -14.8 to 10.6 mV (4.23), lower -9.7 to 13.5 mV (3.86),
+       own rows for the outer two. ``comparator_kickback`` (own row, 2 mV at every corner):
+       0.31 and 0.20 mV at tt and ss_cold. Tests in ``tests/test_thresholds.py`` and
+       ``tests/test_blocks.py``.
+   * - E2
+     - high
+     - ``quantizer.sp`` read the step at the latch edge, before the comparators drew their
+       gate charge. At ss_cold the signal step fell from 170.8 mV at the edge to 148.9 mV
+       3 ns later, the ladder step to 154.9 mV, under the 160 mV of the specification.
+     - The bench reads the smallest signal or ladder step from the latch edge until the last
+       comparator has decided. Summer at Cu 1.08 pF and Cw 2.57 pF with 4 pF reservoirs and
+       4 um switches, 1.3 pF taps, ladder step 174.5 mV. The route fault was re-derived at
+       its former fraction of Cu (300 fF).
+     - ``quantizer`` at every corner: 170.9, 170.5, 171.5 and 170.8 mV at tt, ss_cold,
+       ss_hot and ff_hot, decided 3.5 to 4.5 ns after the edge, and 169.8 to 171.3 mV at
+       the crossed corners; the route fault gives 158.6 to 158.9 mV. Tests in
+       ``tests/test_quantizer_step.py``.
+   * - E3
+     - medium
+     - Every resonator capacitor but CI swings between vcm and the summing node, so the OTA
+       offset reaches the output. The three mismatch seeds of the ss_hot loop gave a mean
+       of v - u of -4.69, +4.69 and -4.69 mV and a shaped error of -41 to -42 dBFS, and no
+       figure stated the converter's offset.
+     - Offset error as 9.33 times the OTA offset, the gain that the model's loop equations
+       give at DC (``behaviour.offset_gain``), and gain error from the model with the
+       extracted bank's ratios, each with a row of the project's own. The loop prints the
+       mean of v - u and the shaped error without it. Chopping or auto-zero is left for a
+       later mode.
+     - ``converter_offset`` (30 samples, 3 sigma within 18 mV at tt and ss_hot) and
+       ``gain_error`` (8 samples, within 0.1 dB) rows. The OTA offsets of seeds 1 to 3 at
+       ss_hot (-0.595, +0.551, -0.526 mV, ``signoff sim ... ota_offset --samples 3``) give
+       -5.5, +5.1 and -4.9 mV, against the recorded -4.69, +4.69 and -4.69 mV, which a
+       256-cycle record resolves to 2.34 mV. Tests in ``tests/test_behaviour.py`` and
+       ``tests/test_offset_gain.py``.

@@ -157,8 +157,12 @@ def noise_variance(params):
 
 
 # LOOP
-def simulate(u, params, dwa=True, noise_seed=None):
+def simulate(u, params, dwa=True, noise_seed=None, replay=None):
     """Run the loop from the reset state; noise_seed None leaves the thermal noise out.
+
+    replay, a pair (w, count) from a transistor run of the same input, holds the loop on that
+    run: each cycle starts from its w[n] and w[n-1] and takes its decision, and "w" then holds
+    the model's prediction of w[n+1].
 
     Returns per cycle n: w[n] (end of phi1), y[n], v[n], the count and the masks sel
     (Cs1 at vrefp) and sel_d (transferring Cs2 path at vrefp), bit k for element k.
@@ -169,6 +173,12 @@ def simulate(u, params, dwa=True, noise_seed=None):
     if u.ndim != 1 or not np.all(np.isfinite(u)):
         raise ValueError("the input must be a finite one-dimensional record")
     length = len(u)
+    if replay is not None:
+        w_record, count_record = (np.asarray(item, dtype=float) for item in replay)
+        if w_record.shape != u.shape or count_record.shape != u.shape or not np.all(np.isfinite(w_record)):
+            raise ValueError("a replay needs one finite w and one decision count per input sample")
+        if not np.all(np.isin(count_record, (0, 1, 2, 3))):
+            raise ValueError("a replayed decision count must be 0 to 3")
     if noise_seed is None:
         noise = [0.0] * length
     else:
@@ -206,16 +216,23 @@ def simulate(u, params, dwa=True, noise_seed=None):
             second = 0.0
 
         # summer and comparators
-        y = u_now + w / B_PRIME
-        therm = (y > low) | (y > middle) << 1 | (y > high) << 2
-        count = (y > low) + (y > middle) + (y > high)
+        if replay is None:
+            y = u_now + w / B_PRIME
+            therm = (y > low) | (y > middle) << 1 | (y > high) << 2
+            count = (y > low) + (y > middle) + (y > high)
+        else:
+            w, w_previous = w_record[n], w_record[n - 1] if n else 0.0
+            y = u_now + w / B_PRIME
+            count = int(count_record[n])
+            therm = (1 << count) - 1
         sel = ROTATE[count][pointer_s1] if dwa else therm
 
         w_next = (coefficients["c1"] * w - coefficients["c2"] * w_previous
                   + coefficients["g1"] * u_now - coefficients["dac1"][sel] - second
                   + coefficients["offset"] + noise[n])
 
-        w_out[n], y_out[n], count_out[n], sel_out[n], sel_d_out[n] = w, y, count, sel, sel_d
+        w_out[n] = w if replay is None else w_next
+        y_out[n], count_out[n], sel_out[n], sel_d_out[n] = y, count, sel, sel_d
         w_previous, w = w, w_next
         u_previous, count_previous, therm_previous = u_now, count, therm
 

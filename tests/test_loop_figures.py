@@ -134,3 +134,36 @@ def test_short_record_fails():
     cut = waves["time"] < 100e-6
     with pytest.raises(ValueError):
         loop.figures({name: values[cut] for name, values in waves.items()}, VDD, IDEAL)
+
+
+def model_run(length=200):
+    u = 0.45 * np.sin(2 * np.pi * 5e3 * np.arange(length) / 640e3)
+    return u, behaviour.simulate(u, IDEAL, dwa=True)
+
+
+def test_replay_of_the_models_own_run_predicts_it_exactly():
+    u, run = model_run()
+    predicted = behaviour.simulate(u, IDEAL, dwa=True, replay=(run["w"], run["count"]))["w"]
+    assert np.allclose(predicted[:-1], run["w"][1:], atol=1e-12)
+    assert loop.step_error(u, run["w"], run["count"], IDEAL) < 1e-9
+
+
+def test_step_error_sees_a_scaled_output_and_a_wrong_decision():
+    u, run = model_run()
+    assert 0.1 < loop.step_error(u, 1.1 * run["w"], run["count"], IDEAL) < 0.4
+    counts = run["count"].copy()
+    counts[100] = 3 - counts[100]
+    assert counts[100] != run["count"][100]
+    assert loop.step_error(u, run["w"], counts, IDEAL) > 0.1
+
+
+def test_replay_refuses_a_garbled_record():
+    u, run = model_run()
+    with pytest.raises(ValueError):
+        behaviour.simulate(u, IDEAL, replay=(run["w"][:-1], run["count"]))
+    counts = run["count"].copy()
+    counts[5] = 4
+    with pytest.raises(ValueError):
+        behaviour.simulate(u, IDEAL, replay=(run["w"], counts))
+    with pytest.raises(ValueError):
+        loop.step_error(u[:1], run["w"][:1], run["count"][:1], IDEAL)
