@@ -28,8 +28,8 @@ def test_staircase_windows_centre_on_each_threshold():
 
 
 def test_window_covers_six_sigma_of_comparator_offset():
-    # 6 mV at the comparator is 21.2 mV in u through a summer gain of 0.283, so six sigma is 0.127 V
-    assert blocks.WINDOW_HALF_WIDTH == pytest.approx(0.127, abs=1e-3)
+    # 6 mV at the comparator is 20.6 mV in u through a summer gain of 0.291, so six sigma is 0.124 V
+    assert blocks.WINDOW_HALF_WIDTH == pytest.approx(0.1238, abs=1e-3)
     half = blocks.WINDOW_CYCLES * blocks.STAIR / 2
     assert blocks.WINDOW_HALF_WIDTH <= half < blocks.WINDOW_HALF_WIDTH + blocks.STAIR
     assert blocks.WINDOW_CYCLES % 2 == 0
