@@ -281,3 +281,27 @@ unless the row names the CI run.
        -5.5, +5.1 and -4.9 mV, against the recorded -4.69, +4.69 and -4.69 mV, which a
        256-cycle record resolves to 2.34 mV. Tests in ``tests/test_behaviour.py`` and
        ``tests/test_offset_gain.py``.
+   * - E4
+     - medium
+     - rms_ratio was 1.009 at tt and 0.936 at ff_hot, 3.6 % from the 0.9 limit, with no
+       stated cause.
+     - The cause is the figure itself: model and transistors part at the first decision
+       that lands within the model's error of a threshold, and from there the ratio spreads
+       with a sigma of 3 % (0.936 is a 2.3 sigma draw). The model's thresholds now come from
+       a 2 mV staircase. A replay that starts every cycle from the transistor's own w and
+       decision measures the model's equations alone, and shows the DAC charge at ff_hot
+       0.4 % short of Cs x 0.9 V, whose mechanism is not found. Every corner within 5 % of
+       rms_ratio is not reached and is not a row.
+     - ``model_step`` row (one-cycle error under 2 % of the rms of w at every corner):
+       0.48, 0.99 and 0.72 % on the tt, ff_hot and ss_hot loop runs read while designing;
+       ``model_agreement`` row as before. Tests in ``tests/test_loop_figures.py``.
+   * - E5
+     - medium
+     - The loop took 54 to 59 CPU-minutes a corner and CI about 400 CPU-minutes, so a
+       2-core machine would not end CI inside 120 minutes.
+     - Profile of a tt loop (84.6 % of the time in device loading, 4.22 Newton iterations a
+       point, 331 accepted points a cycle, most after the clock and latch edges) and five
+       cuts on 24-cycle runs, in ``doc/failures.rst``; none saves more than 2 % within the
+       0.5 mV allowed. The comparator offset bench runs its three staircases at once (74 to
+       28 CPU-minutes for 30 samples).
+     - CPU printed by ``times`` in ``.ci/run``; pending row loop-cpu.

@@ -249,6 +249,28 @@ Corners of the loop
     at ff_hot. Kept. The CI run took 51 to 57 CPU-minutes a corner, still over the budget
     of 30.
 
+- **Where the loop's time goes.** ngspice's rusage on the full tt loop (extracted OTA and
+  bank, with other runs on the machine): 110,658 time points, of which 23,020 (20.8 %) were
+  rejected, 466,745 Newton iterations (4.22 a point), and 84.6 % of the 4219 s in device
+  loading against 9.2 % in LU factoring. About 331 points are accepted a converting cycle,
+  most right after the clock and latch edges (53 from 755 to 760.5 ns, 32 from 775 to
+  790 ns, 28 from 1540 to 1550 ns) and about 27 in the quiet stretches under the 50 ns step
+  limit. The cost is device evaluation times iterations, which follow the real transients
+  after each edge. Attempts on 24-cycle tt runs from the same reset (baseline 55,188
+  iterations):
+
+  - adc_bridge delays from 1 ns to 10 ps: 0.4 % fewer iterations, no decision moved, w within
+    0.024 mV;
+  - dac_bridge edges from 1 ns to 0.2 ns: 1.6 % fewer, no decision moved, w within 0.081 mV;
+  - saved vectors cut to those the figures use: no change, because saving costs nothing;
+  - five reset cycles instead of nine: 10 % fewer on the short run, about 1.5 % on a full
+    run, but w moved by 0.527 mV, over the 0.5 mV allowed;
+  - 100 ns step limit: 1.0 % fewer, w moved by 0.419 mV.
+
+  The two bridge changes pass the short run but together save about 2 %, and their full
+  256-cycle check did not finish, so the deck keeps its settings. The loop stays near 55
+  CPU-minutes a corner against the budget of 30.
+
 OTA benches on the real cells
 -----------------------------
 
@@ -303,3 +325,25 @@ Behavioural model and its block runs
 - **Error filter caught a figure.** The block runner rejected any log line containing
   "rror", which matched the figure settling_error. It now looks for the word error on lines
   that are not figures.
+- **Model thresholds off by up to 5 mV.** The 10 mV staircase read the outer thresholds at
+  +-0.600 V of y at tt and +-0.610 V at ff_hot, where the loop's own decisions bracket the
+  upper one between 0.6028 and 0.6105 V (tt) and 0.6006 and 0.6082 V (ff_hot). The staircase
+  now runs a 20 mV pass through six sigma of comparator offset and a 2 mV pass through its
+  bracket (+-0.604 and +-0.606 V). In one tt mismatch sample the lower comparator decided
+  000000101111 in 2 mV steps, so the fine pass counts the low decisions instead of asking
+  for one flip.
+- **rms_ratio at ff_hot 6.4 % low.** A rerun of the CI loop at tt and ff_hot gave 1.0085
+  and 0.9357. The model and the transistors take the same decisions only until one lands
+  within the model's error of a threshold (cycle 3 at tt, where the upper comparator's input
+  was 0.27 mV below its tap, and cycle 50 at ff_hot). From there the model's rms jumps
+  between a few values (103.4, 106.8 or 113.8 mV with the ff_hot parameters) when a
+  threshold moves by 2 to 5 mV. Drawing the model's thresholds within 1 mV and its DAC level
+  within 0.2 % (300 draws each) gave a mean ratio of 1.022 and 1.007 with a sigma of 3.0 %,
+  so 0.936 is a 2.3 sigma draw and not a bias, and no model change can hold every corner
+  within 5 % on one 256-cycle run. What the model does leave out shows when each cycle
+  starts from the transistor's own w and decision: the one-cycle error is 0.53 mV rms at tt
+  and 1.10 mV at ff_hot, and at ff_hot the DAC charge through Cs1 and Cs2 is 0.33 and 0.42 %
+  short of Cs x 0.9 V (within 0.2 % at tt), which alone accounts for most of it. Its
+  mechanism (the charge split when phi2e opens, or the 0.47 % of w still settling at the end
+  of phi1) was not found, and no scale factor was added. The loop bench prints that
+  one-cycle error over the rms of w as ``model_step_error``, with a 2 % row of its own.
