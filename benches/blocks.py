@@ -49,10 +49,11 @@ def staircase_levels(centres=CENTRES, stair=STAIR, cycles=WINDOW_CYCLES):
     return [levels[0]] * LEAD_CYCLES + levels
 
 
-def staircase_pwl(levels, sign):
+def staircase_pwl(levels, sign, step_time=STEP_TIME):
+    """Differential staircase about 0.6 V, one level a cycle, each moving at step_time."""
     points = [(0.0, levels[0])]
     for n in range(1, len(levels)):
-        edge = (n - 1) * PERIOD + STEP_TIME
+        edge = (n - 1) * PERIOD + step_time
         points += [(edge, levels[n - 1]), (edge + 2e-9, levels[n])]
     return " ".join(f"{time:.5e} {0.6 + sign * level / 2:.6f}" for time, level in points)
 

@@ -26,21 +26,13 @@ FIGURES = ("offset_lower_mv", "offset_mv", "offset_upper_mv")
 REFERENCES = ("lower", None, "upper")
 
 
-def pwl(levels, sign):
-    points = [(0.0, levels[0])]
-    for n in range(1, len(levels)):
-        edge = (n - 1) * PERIOD + LEVEL_TIME
-        points += [(edge, levels[n - 1]), (edge + 2e-9, levels[n])]
-    return " ".join(f"{time:.5e} {0.6 + sign * level / 2:.6f}" for time, level in points)
-
-
 def run(folder, levels, vdd):
     """Inputs and decisions at every latch edge; levels[k] is comparator k's staircase, and
     inputs[k] its (sp - sn) - (rp - rn)."""
     tokens = {"@TSTOP@": f"{len(levels[0]) * PERIOD:.5e}"}
     for k in range(3):
-        tokens[f"@STAIRCASE_P{k}@"] = pwl(levels[k], 1)
-        tokens[f"@STAIRCASE_N{k}@"] = pwl(levels[k], -1)
+        tokens[f"@STAIRCASE_P{k}@"] = blocks.staircase_pwl(levels[k], 1, LEVEL_TIME)
+        tokens[f"@STAIRCASE_N{k}@"] = blocks.staircase_pwl(levels[k], -1, LEVEL_TIME)
     blocks.run_deck("comparator_offset.sp", folder, tokens)
     waves = measure.read_waveforms(pathlib.Path(folder) / "comparator_offset" / "staircase.txt")
     edges = np.arange(len(levels[0])) * PERIOD + EDGE_TIME

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import comparator_offset, thresholds
+from benches import blocks, comparator_offset, thresholds
 
 
 def test_flip_offset_midway_between_last_low_and_first_high():
@@ -46,7 +46,7 @@ def test_staircase_refuses_overlapping_windows():
 
 
 def test_offset_staircase_moves_after_the_latch_falls():
-    pwl = [float(x) for x in comparator_offset.pwl([0.1, 0.3], -1).split()]
+    pwl = [float(x) for x in blocks.staircase_pwl([0.1, 0.3], -1, comparator_offset.LEVEL_TIME).split()]
     times, values = pwl[0::2], pwl[1::2]
     assert times == pytest.approx([0.0, 1530e-9, 1532e-9])
     assert values == pytest.approx([0.55, 0.55, 0.45])
