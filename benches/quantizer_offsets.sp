@@ -57,6 +57,14 @@ xload0 dout0 0 cparasitic c=5f
 .ic v(sump)=0.6 v(sumn)=0.6 v(xsum.up)=0.6 v(xsum.un)=0.6 v(xsum.wp)=0.6 v(xsum.wn)=0.6
 .ic v(dout2)=0 v(dout2b)={vdd} v(dout1)=0 v(dout1b)={vdd} v(dout0)=0 v(dout0b)={vdd}
 
+* LATCH-EDGE TIME POINTS
+* This source drives nothing. Its corners are breakpoints every 0.5 ns from 755.5 to 760 ns
+* of each cycle, as in the loop deck; without them a step spanned the regeneration and
+* ngspice stopped with 'timestep too small' at a latch edge at ss_cold.
+vedge edge 0 pwl(0 0 755.5n 0 756n 1 756.5n 0 757n 1 757.5n 0 758n 1 758.5n 0 759n 1 759.5n 0
++ 760n 1 {period} 0) r=0
+redge edge 0 1meg
+
 .control
 set num_threads=1
 set wr_singlescale
