@@ -438,7 +438,31 @@ The extracted bank and the OTA's gain set it, and the project's own row holds it
 capacitor mismatch the zero spreads from 5.45 to 6.14 kHz over the 32 samples, because the
 zero term is the small difference of CI and Cf1, each of ten devices.
 
+**Quantizer.** Each comparator has crossed input pairs, one comparing sp with rp and one rn
+with sn, over sinks mirrored from a reference of about 0.1 uA in each comparator. Each pair
+is balanced at its own threshold, so a tail mismatch scales only a small current
+difference, and a constant sink does not follow the common mode of its pair, so a
+threshold no longer moves with the other comparators' decisions. The comparators draw their
+gate charge from the summing nodes within a nanosecond of the latch edge, which the summer
+meets with Cu 1.08 pF, Cw 2.57 pF and 4 pF bottom-plate reservoirs a side. The ladder taps
+carry 1.3 pF, so that the signal and the ladder step sag alike and stay within 0.3 % of
+each other while the comparators decide. The step row reads the smaller of the two over the
+whole window from the latch edge to the last decision.
+
+**Offset and gain error.** Every resonator capacitor but CI moves its top plate between vcm
+and the summing node, and the in-band zero pair leaves the loop a finite gain at DC, so the
+OTA's input offset reaches the output as 9.33 times itself (mean of v - u). That is the
+converter's offset error, and it is stated from the OTA offset samples. Signal and DAC
+charge share every Cs element, so the bank's mismatch reaches the gain only through the
+OTA's finite gain, and the gain error is set by the references. Chopping or auto-zero of the
+OTA would remove the offset and is not built.
+
 **Agreement.** The model runs on the same input samples as the 256-cycle transistor run,
-from the same reset state, without thermal noise, and with the parameters of block runs
-at that corner. The rms of the differential OTA output at the end of phi1 agrees within
-the figures of the results table.
+from the same reset state, without thermal noise, and with the parameters of block runs at
+that corner. Both follow the same decisions only until one lands within the model's error
+of a threshold, and from there the rms of w jumps between a few values. Drawing the model's
+thresholds within 1 mV and its DAC level within 0.2 % spreads the rms ratio with a sigma of
+3 %, so a single run can land 6 % off without any bias. The one-cycle prediction, which
+starts each cycle from the transistor's own w and decision, holds the model's equations
+alone. Its error is about 1 % of the rms of w at ff_hot, most of it from DAC charge 0.4 %
+short of Cs x 0.9 V, whose mechanism is not found.

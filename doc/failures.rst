@@ -347,3 +347,8 @@ Behavioural model and its block runs
   mechanism (the charge split when phi2e opens, or the 0.47 % of w still settling at the end
   of phi1) was not found, and no scale factor was added. The loop bench prints that
   one-cycle error over the rms of w as ``model_step_error``, with a 2 % row of its own.
+- **Staircase stopped at a latch edge at ss_cold.** With the crossed-pair comparators and the
+  larger summer, the threshold staircase of the loop's block runs stopped with 'timestep too
+  small' at 756.2 ns of cycle 28 at ss_cold (first CI attempt of this design). The deck now
+  carries the loop deck's latch-edge time points; the model bench at ss_cold then passed its
+  nominal run and all eight samples.

@@ -77,10 +77,10 @@ squares (schematic and layout alike) moved the model's NTF zero to 2.24 to 2.92 
 more on the summing nodes took the quantizer step to 157.6 to 158.3 mV, a shared DWA pointer
 gave 1289 failures in the logic bench, and a swapped unit in the bank's layout failed LVS.
 
-The loop runs trapezoidal at trtol 4. At trtol 2 the same run had 2, 0, 1 and 2 decisions
-outside the 2 mV band, because the lower comparator's threshold moves by 4.7 to 7.2 mV with
-the timing of the other two comparators' decisions. That shift is still in the cells
-(doc/failures.rst), so a run with another input can meet it.
+The loop runs trapezoidal at trtol 4. The comparators have crossed input pairs over mirrored
+sinks, which took the shift of a threshold with the other comparators' decision timing from
+4.7 to 7.2 mV down to 0.10 to 0.41 mV (``comparator_kickback``, a row of the project's own
+at 2 mV, the loop's decision band, at every corner).
 
 The loop at ss_hot with three fixed mismatch seeds (`make loop-mismatch`, extracted core,
 run at trtol 2 before the change above) gave, against the nominal run of that time:
@@ -95,9 +95,15 @@ run at trtol 2 before the change above) gave, against the nominal run of that ti
 
 Swing and overload hold with mismatch. The shaped error misses the -50 dBFS of the nominal
 row in every seed, and it is set by a DC offset: the mean of v - u is -4.69, +4.69 and
--4.69 mV (two output steps in 256 samples), which is consistent with the OTA's input offset (sigma
-0.41 mV) seen with the gain of 8.9 that an in-band zero pair gives at DC. Without its mean
-the error is -56.8 to -64.7 dBFS. The decision count with mismatch includes the comparator
+-4.69 mV (two output steps in 256 samples). The model's loop equations give the OTA offset a
+gain of 9.33 to the mean of v - u (``behaviour.offset_gain``), and the OTA offsets of the
+same three seeds at ss_hot (-0.595, +0.551 and -0.526 mV, ``signoff sim signoff/whasel.toml
+ota_offset --corner ss_hot --samples 3``) predict -5.5, +5.1 and -4.9 mV, each within one
+output step of the record. The converter's offset error is therefore stated from the OTA
+offset samples (row converter_offset). Without its mean the error is -56.8 to -64.7 dBFS.
+These loop runs were made on the summer and comparators of that time and were not repeated
+on the present ones; ``make loop-mismatch`` now also prints the mean of v - u and the shaped
+error without it. The decision count with mismatch includes the comparator
 offsets (sigma 4.8 mV), because it measures against the ideal taps. These runs are records,
 and no row holds them. The figures were read from the runs' waveforms with
 `benches/measure.py`.
