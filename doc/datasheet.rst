@@ -120,12 +120,12 @@ schematics with estimated wire loads. Model rows come from the behavioural model
 (``model/behaviour.py``) with parameters from block runs on that extracted core at the same
 corner and mismatch sample (``benches/model.py``).
 
-The table comes from one run of ``bash .ci/run`` on a clean clone of commit d7481fd
-(``signoff run signoff/whasel.toml``, every bench at every corner, SIGNOFF PASS for every
-configuration). "Transistors" means ngspice on the kit's devices with the OTA and the bank
+The table comes from one run of ``bash .ci/run`` on a clean clone of commit 1830dc8
+(``signoff run signoff/whasel.toml``, every bench at every corner, SIGNOFF PASS for every configuration). "Transistors" means ngspice on the kit's devices with the OTA and the bank
 extracted and the other cells as schematics; "model" means the behavioural model on
 parameters from block runs on that same netlist, in the same bench run. The stretch rows
-are missed: power by 1.0 uW, peak SNDR by 3.0 dB.
+are missed: power by 1.5 uW, peak SNDR by 2.8 dB. The comparator offsets are given as
+mean -+ 3 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -147,25 +147,32 @@ are missed: power by 1.0 uW, peak SNDR by 3.0 dB.
      - transistors
    * - OTA phase margin, worst phase and mux state (deg)
      - >= 60
-     - 81.5
-     - 91.3
-     - 86.5
-     - 74.1
+     - 79.5
+     - 92.3
+     - 84.4
+     - 72.0
      - transistors
    * - OTA common-mode phase margin (deg)
      - >= 45
-     - 97.9
-     - 113.0
-     - 102.4
-     - 88.4
+     - 94.1
+     - 106.9
+     - 98.1
+     - 86.4
      - transistors
-   * - OTA input offset, mean -+ 3 sigma, 30 samples (mV)
+   * - OTA input offset, mean -+ 3 sigma of 30 samples (mV)
      - within 6 (own)
      - -1.24 to 1.22
      -
      - -1.23 to 1.21
      -
      - transistors
+   * - Converter offset error, 9.33 times the OTA offset, mean -+ 3 sigma of 30 samples (mV)
+     - within 18 (own)
+     - -11.6 to 11.4
+     -
+     - -11.5 to 11.3
+     -
+     - transistors, model gain
    * - Start-up to output CM within 30 mV (cycles)
      - <= 32
      - 4
@@ -173,40 +180,54 @@ are missed: power by 1.0 uW, peak SNDR by 3.0 dB.
      - 4
      - 4
      - transistors
-   * - Comparator offset, mean -+ 3 sigma, 30 samples (mV)
+   * - Quantizer step, smallest until the comparators decide (mV)
+     - >= 160
+     - 170.9
+     - 170.5
+     - 171.5
+     - 170.8
+     - transistors
+   * - Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV)
      - within 40
      -
-     - -14.8 to 13.7
+     - -15.0 to 15.2
      -
      -
      - transistors
-   * - Quantizer step (mV)
-     - >= 160
-     - 170.4
-     - 170.8
-     - 170.7
-     - 170.0
+   * - Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV)
+     - within 40 (own)
+     -
+     - -14.8 to 10.6; -9.7 to 13.5
+     -
+     -
+     - transistors
+   * - Comparator threshold shift with the others' decision timing (mV)
+     - <= 2 (own)
+     - 0.31
+     - 0.20
+     - 0.10
+     - 0.41
      - transistors
    * - 256-cycle run: in-band shaped error (dBFS)
      - <= -50
-     - -69.5
-     - -68.0
-     - -68.3
-     - -68.5
+     - -69.8
+     - -68.4
+     - -68.2
+     - -70.4
      - transistors
    * - 256-cycle run: raw OTA output peak (V diff)
      - <= 0.35
-     - 0.294
+     - 0.287
      - 0.295
-     - 0.305
-     - 0.283
+     - 0.290
+     - 0.289
      - transistors
    * - 256-cycle run: overload ratio
      - <= 1
-     - 0.772
-     - 0.818
-     - 0.840
-     - 0.778
+     - 0.774
+     - 0.808
+     - 0.805
+     - 0.792
      - transistors
    * - 256-cycle run: wrong decisions
      - 0 (own)
@@ -217,44 +238,51 @@ are missed: power by 1.0 uW, peak SNDR by 3.0 dB.
      - transistors
    * - Power at 1.2 V, every supply and reference (uW)
      - <= 80 (stretch 45)
-     - 45.97
+     - 46.53
      -
      -
      -
      - transistors
    * - Model over transistor rms of w at the end of phi1
      - 0.9 to 1.1
-     - 1.009
-     - 1.026
-     - 1.047
-     - 0.936
+     - 1.028
+     - 1.018
+     - 0.944
+     - 0.973
+     - model and transistors
+   * - Model one-cycle error of w over its rms (%)
+     - <= 2 (own)
+     - 0.51
+     - 0.59
+     - 0.72
+     - 0.46
      - model and transistors
    * - Peak SNDR over 10 kHz with DWA, worst of 8 samples (dB)
      - >= 66 (stretch 72)
-     - 69.03
-     - 69.63
-     - 69.60
-     - 69.02
-     - model
-   * - Peak SNDR, best of 8 samples (dB)
-     -
-     - 70.26
-     - 71.08
-     - 70.57
-     - 69.87
+     - 70.00
+     - 70.10
+     - 69.53
+     - 69.18
      - model
    * - Peak SNDR with DWA off, worst of 8 samples (dB)
      -
-     - 67.30
-     - 66.79
-     - 67.00
-     - 66.87
+     - 68.56
+     - 68.96
+     - 68.52
+     - 67.49
+     - model
+   * - Gain error, largest of 8 samples (dB)
+     - within 0.1 (own)
+     - 0.0006
+     - 0.0006
+     - 0.0008
+     - 0.0006
      - model
    * - In-band thermal noise, no mismatch (dBFS)
      -
      - -75.1
      - -76.5
-     - -74.8
+     - -74.9
      - -73.7
      - model
    * - NTF zero, no mismatch (kHz)
@@ -273,7 +301,7 @@ are missed: power by 1.0 uW, peak SNDR by 3.0 dB.
      - RTL, Icarus
    * - DWA setup, hold slack (ns); route violations
      - >= 0; 0
-     - 5.30, 0.123; 0
+     - 5.30, 0.122; 0
      -
      -
      -
@@ -331,7 +359,7 @@ signoff/capbank.toml`` in the same CI run (extracted):
 
 Both drawn cells pass DRC with no error and match their schematics in LVS. The crossed
 corners (``signoff run signoff/crossed.toml``, same run) give start-up in 1, 4, 5 and 4
-cycles and a quantizer step of 169.9 to 170.7 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low
+cycles and a quantizer step of 169.8 to 171.3 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low
 and ff_cold.
 
 Thermal noise is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -345,7 +373,8 @@ Plots
 -----
 
 Each plot is made by the command under it. The ones shown were drawn by the same scripts
-from the run folders of the CI run of d7481fd.
+from the run folders of the CI run of 1830dc8, except the two layout plots, which are
+unchanged since the OTA and the bank were drawn.
 
 .. image:: ntf.png
 
@@ -355,7 +384,7 @@ sample 1, band edge and zero pair marked (``make model-plots``).
 .. image:: spectrum.png
 
 Output spectrum of the model at its peak amplitude, DWA on and off, 2^16 points, same
-parameters (``make model-plots``). This sample's DAC mismatch costs 2.9 dB of peak SNDR
+parameters (``make model-plots``). This sample's DAC mismatch costs 2.0 dB of peak SNDR
 with DWA off.
 
 .. image:: sndr_amplitude.png
@@ -408,8 +437,8 @@ row.
 Design notes
 ------------
 
-**Peak SNDR margin.** The worst of the 32 mismatch samples is 69.02 dB, at ff_hot, which is
-3.0 dB above the 66 dB row. At the peak input of -1.5 dBFS the in-band noise of the model
+**Peak SNDR margin.** The worst of the 32 mismatch samples is 69.18 dB, at ff_hot, which is
+3.2 dB above the 66 dB row. At the peak input of -1 dBFS the in-band noise of the model
 has two parts of about the same size: quantization noise of the ideal loop, about -74.5
 dBFS, and thermal noise, -73.7 dBFS at ff_hot. ff_hot is the worst corner for noise because
 its capacitors are at their smallest (CI 2.72 pF against 3.02 pF at tt) and it is hot.
@@ -427,15 +456,15 @@ its capacitors are at their smallest (CI 2.72 pF against 3.02 pF at tt) and it i
 
 These are hand estimates from the model's figures and were not simulated.
 
-**DWA.** With DWA off, the same mismatch samples give 66.8 to 67.3 dB at the worst of each
-corner, against 69.02 to 69.63 dB with it. The three-pointer DWA is worth 1.7 to 2.8 dB at
+**DWA.** With DWA off, the same mismatch samples give 67.5 to 69.0 dB at the worst of each
+corner, against 69.18 to 70.10 dB with it. The three-pointer DWA is worth 1.0 to 1.7 dB at
 the worst sample of each corner, because it shapes the element mismatch of the extracted
 bank out of the band.
 
 **Zero frequency.** Without mismatch, the zero sits at 5.70 to 5.97 kHz over the corners.
 The extracted bank and the OTA's gain set it, and the project's own row holds it within
 5.40 to 6.16 kHz, where the in-band noise integral moves by under 0.1 dB. With the kit's
-capacitor mismatch the zero spreads from 5.45 to 6.14 kHz over the 32 samples, because the
+capacitor mismatch the zero spreads from 5.45 to 6.13 kHz over the 32 samples, because the
 zero term is the small difference of CI and Cf1, each of ten devices.
 
 **Quantizer.** Each comparator has crossed input pairs, one comparing sp with rp and one rn

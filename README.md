@@ -34,56 +34,63 @@ rows come from the behavioural model (`model/behaviour.py`), whose parameters th
 mismatch sample: the bank's charge-transfer ratios element by element, the OTA's gain, its
 phase-2 settling and the noise across CI from `.noise`, and the three comparators'
 thresholds through the summer. The table comes from one run of `bash .ci/run` on a clean
-clone of commit d7481fd, which ended SIGNOFF PASS on all four configurations. The
+clone of commit 1830dc8, which ended SIGNOFF PASS on all four configurations. The
 datasheet (`doc/datasheet.rst`) has the same table with the drawn cells' own rows, the
 plots and the design notes.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
 | OTA DC gain, test mux off and on (dB) | >= 60 | 75.0 | 73.1 | 71.1 | 75.7 | transistors |
-| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 81.5 | 91.3 | 86.5 | 74.1 | transistors |
-| OTA common-mode phase margin (deg) | >= 45 | 97.9 | 113.0 | 102.4 | 88.4 | transistors |
-| OTA input offset, 3 sigma of 30 samples (mV) | within 6 (own row) | 1.24 | | 1.23 | | transistors |
+| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 79.5 | 92.3 | 84.4 | 72.0 | transistors |
+| OTA common-mode phase margin (deg) | >= 45 | 94.1 | 106.9 | 98.1 | 86.4 | transistors |
+| OTA input offset, mean -+ 3 sigma of 30 samples (mV) | within 6 (own row) | -1.24 to 1.22 |  | -1.23 to 1.21 |  | transistors |
+| Converter offset error, 9.33 times the OTA offset, mean -+ 3 sigma of 30 samples (mV) | within 18 (own row) | -11.6 to 11.4 |  | -11.5 to 11.3 |  | transistors, model gain |
 | Start-up to output CM within 30 mV (cycles) | <= 32 | 4 | 1 | 4 | 4 | transistors |
-| Quantizer step (mV) | >= 160 | 170.4 | 170.8 | 170.7 | 170.0 | transistors |
-| Comparator offset, mean -+ 3 sigma of 30 samples (mV) | within 40 | | -14.8 to 13.7 | | | transistors |
-| Loop in-band shaped error (dBFS) | <= -50 | -69.5 | -68.0 | -68.3 | -68.5 | transistors |
-| Loop raw OTA output peak (V diff) | <= 0.35 | 0.294 | 0.295 | 0.305 | 0.283 | transistors |
-| Loop overload ratio | <= 1 | 0.772 | 0.818 | 0.840 | 0.778 | transistors |
+| Quantizer step, smallest until the comparators decide (mV) | >= 160 | 170.9 | 170.5 | 171.5 | 170.8 | transistors |
+| Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV) | within 40 |  | -15.0 to 15.2 |  |  | transistors |
+| Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV) | within 40 (own rows) |  | -14.8 to 10.6; -9.7 to 13.5 |  |  | transistors |
+| Comparator threshold shift with the others' decision timing (mV) | <= 2 (own row) | 0.31 | 0.20 | 0.10 | 0.41 | transistors |
+| Loop in-band shaped error (dBFS) | <= -50 | -69.8 | -68.4 | -68.2 | -70.4 | transistors |
+| Loop raw OTA output peak (V diff) | <= 0.35 | 0.287 | 0.295 | 0.290 | 0.289 | transistors |
+| Loop overload ratio | <= 1 | 0.774 | 0.808 | 0.805 | 0.792 | transistors |
 | Loop decisions against the sampled comparator input | 0 (own row) | 0 | 0 | 0 | 0 | transistors |
-| Power at 1.2 V (uW) | <= 80 (stretch 45) | 45.97 | | | | transistors |
-| Model over transistor rms of w at the end of phi1 | 0.9 to 1.1 | 1.009 | 1.026 | 1.047 | 0.936 | model, transistors |
-| Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 69.03 | 69.63 | 69.60 | 69.02 | model |
-| Peak SNDR with DWA off, worst of 8 samples (dB) | none | 67.30 | 66.79 | 67.00 | 66.87 | model |
-| In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.8 | -73.7 | model |
+| Power at 1.2 V (uW) | <= 80 (stretch 45) | 46.53 |  |  |  | transistors |
+| Model over transistor rms of w at the end of phi1 | 0.9 to 1.1 | 1.028 | 1.018 | 0.944 | 0.973 | model, transistors |
+| Model one-cycle error of w over its rms (%) | <= 2 (own row) | 0.51 | 0.59 | 0.72 | 0.46 | model, transistors |
+| Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 70.00 | 70.10 | 69.53 | 69.18 | model |
+| Peak SNDR with DWA off, worst of 8 samples (dB) | none | 68.56 | 68.96 | 68.52 | 67.49 | model |
+| Gain error, largest of 8 samples (dB) | within 0.1 (own row) | 0.0006 | 0.0006 | 0.0008 | 0.0006 | model |
+| In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.9 | -73.7 | model |
 | NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) | 5.72 | 5.81 | 5.97 | 5.70 | model |
 | DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL |
-| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 5.30, 0.123; 0 | | | | flow |
+| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 5.30, 0.122; 0 | | | | flow |
 
 The power figure counts vdd, the references and ibias; the DWA runs as RTL through d_cosim
 and its logic power is not included (the flow estimates 1.8 to 2.5 uW). The DWA slacks come
 from the stock OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners with a 5 % derate.
 
-Every row is met. The two stretch rows are not: power by 1.0 uW and peak SNDR by 3.0 dB. The
-peak SNDR has 3.0 dB of margin at its worst sample, and thermal noise sets it: at the
--1.5 dBFS peak the in-band thermal noise (-73.7 dBFS at ff_hot) is as large as the
-quantization noise, and 80 % of it is the phase-2 noise across CI from the OTA and the
-summing-node switches. The thermal part is an estimate: ngspice has no periodic noise
-analysis and its devices are silent in transient, so the model adds a seeded sequence sized
-from `.noise` and kT/C. The datasheet's design notes say what would buy the margin back.
-The planted faults all failed their rows in that run: a capacitor bank without its Calpha
-squares (schematic and layout alike) moved the model's NTF zero to 2.24 to 2.92 kHz, 100 fF
-more on the summing nodes took the quantizer step to 157.6 to 158.3 mV, a shared DWA pointer
-gave 1289 failures in the logic bench, and a swapped unit in the bank's layout failed LVS.
+Every row is met. The two stretch rows are not: power by 1.5 uW and peak SNDR by 2.8 dB.
+The peak SNDR has 3.2 dB of margin at its worst sample (69.18 dB at ff_hot), and thermal
+noise sets it: at the -1 dBFS peak the in-band thermal noise (-73.7 dBFS at ff_hot) is as
+large as the quantization noise, and 80 % of it is the phase-2 noise across CI from the OTA
+and the summing-node switches. The thermal part is an estimate: ngspice has no periodic
+noise analysis and its devices are silent in transient, so the model adds a seeded sequence
+sized from `.noise` and kT/C. The datasheet's design notes say what would buy the margin
+back. The planted faults all failed their rows in that run: a capacitor bank without its Calpha
+squares (schematic and layout alike) moved the model's NTF zero to 2.24 to 2.92 kHz, 300 fF
+more on the summing nodes (0.28 Cu, the fraction that the former 100 fF was of the former Cu)
+took the quantizer step to 158.6 to 159.2 mV, a shared DWA pointer gave 1289 failures in the
+logic bench, and a swapped unit in the bank's layout failed LVS.
 
 The loop runs trapezoidal at trtol 4. The comparators have crossed input pairs over mirrored
 sinks, which took the shift of a threshold with the other comparators' decision timing from
-4.7 to 7.2 mV down to 0.10 to 0.41 mV (``comparator_kickback``, a row of the project's own
+4.7 to 7.2 mV down to 0.10 to 0.41 mV (`comparator_kickback`, a row of the project's own
 at 2 mV, the loop's decision band, at every corner).
 
 The loop at ss_hot with three fixed mismatch seeds (`make loop-mismatch`, extracted core,
-run at trtol 2 before the change above) gave, against the nominal run of that time:
+run at trtol 2 with the switched-tail comparators and the summer of Cu 360 fF) gave, against
+the nominal run of that time:
 
 | figure | nominal | seeds 1, 2, 3 |
 |---|---|---|
@@ -129,25 +136,25 @@ the zero term from 0.00179 to 0.00346 (sigma 12 %), outside the bank's nominal 0
 
 ### Crossed corners
 
-The short benches were run once at the crossed corners of `signoff/crossed.limits.toml`
-(`signoff sim signoff/crossed.toml BENCH --corner CORNER`), ff_hot_low being fast and hot at
-1.08 V:
+`signoff/crossed.toml` runs start-up and the quantizer step at the crossed corners of
+`signoff/crossed.limits.toml`, ff_hot_low being fast and hot at 1.08 V. The first two rows
+below come from the CI run of 1830dc8. The OTA rows come from `signoff sim
+signoff/crossed.toml BENCH --corner CORNER` runs made before the summer was enlarged and were
+not repeated.
 
 | bench | ss_cold_bcs | ff_hot_wcs | ff_hot_low | ff_cold |
 |---|---|---|---|---|
+| Quantizer step, smallest until the comparators decide (mV) | 169.8 | 171.3 | 170.7 | 170.1 |
+| Start-up (cycles) | 1 | 4 | 5 | 4 |
 | OTA DC gain (dB) | 73.1 | 75.7 | 72.4 | 77.9 |
 | OTA phase margin, differential, common mode (deg) | 90.3, 102.7 | 80.6, 95.7 | 75.0, 89.4 | 77.4, 93.6 |
-| Quantizer step (mV) | 170.0 | 170.7 | 169.9 | 170.0 |
-| Comparator threshold, no mismatch (mV) | -0.07 | -0.07 | -0.07 | -0.07 |
-| Start-up (cycles; common mode at the end, mV) | 1; 9.9 | 4; 13.8 | 5; 11.1 | 4; 16.5 |
 
 Start-up first failed at ff_hot_wcs and ff_cold, and at ff_hot, with the common mode 49 to
 50 mV above vcm. The bench held one DAC code, so the open resonator integrated it to the
 rails, whose midpoint sits that far above vcm at 1.32 V. The bench now closes the loop
 through the comparators. `signoff/crossed.toml` keeps start-up as the row startup_crossed,
 together with the quantizer step at every crossed corner. The start-up figures above are
-from `signoff sim signoff/crossed.toml startup` at each corner, and the CI run of 9cd45b5
-gave the same cycle counts (crossed: SIGNOFF PASS).
+were first taken from `signoff sim signoff/crossed.toml startup` at each corner.
 
 ![OTA output and output code, 256 cycles at tt](doc/loop_tt.png)
 
@@ -155,13 +162,12 @@ The plot is made by `make loop` (`benches/plot_loop.py`) from the tt run: the ra
 differential OTA output against the 0.35 V limit, and the DAC level of each decision
 against the -6 dBFS, 5 kHz input.
 
-The 256-cycle loop on the extracted core took 54 to 59 minutes a corner in that run (one
-thread each, with other runs sharing the 8 cores), against a budget of 30 CPU-minutes, and
-the block runs that give it the model's parameters 2 minutes more. The whole CI run took 83
-minutes and 421 CPU-minutes, against an aim of 200 CPU-minutes, 99 CPU-minutes more than
-the run of 9cd45b5 before the model: the model bench runs 36 times (four corners, nominal
-and eight mismatch samples), and its fault reruns it at every corner. The row loop-cpu of
-`signoff/pending` holds both figures.
+The 256-cycle loop took 54 to 61 minutes a corner in the CI run of 1830dc8 (one thread
+each, with other runs sharing the 8 cores), against a budget of 30 CPU-minutes. The whole CI
+run took 88 minutes and 501 CPU-minutes, against an aim of 200 CPU-minutes. A profile
+of the tt loop and the cuts tried are in `doc/failures.rst`: 84.6 % of the time goes to
+device loading, and no cut saved more than 2 % within the 0.5 mV allowed on the OTA output.
+The row loop-cpu of `signoff/pending` holds these figures.
 
 ## Running it
 
