@@ -293,8 +293,10 @@ unless the row names the CI run.
        0.4 % short of Cs x 0.9 V, whose mechanism is not found. Every corner within 5 % of
        rms_ratio is not reached and is not a row.
      - ``model_step`` row (one-cycle error under 2 % of the rms of w at every corner):
-       0.48, 0.99 and 0.72 % on the tt, ff_hot and ss_hot loop runs read while designing;
-       ``model_agreement`` row as before. Tests in ``tests/test_loop_figures.py``.
+       0.48, 0.99 and 0.72 % on the tt, ff_hot and ss_hot loop runs read while designing,
+       and 0.51, 0.59, 0.72 and 0.46 % at tt, ss_cold, ss_hot and ff_hot in the CI run of
+       1830dc8, where rms_ratio was 1.028, 1.018, 0.944 and 0.973; ``model_agreement`` row as
+       before. Tests in ``tests/test_loop_figures.py``.
    * - E5
      - medium
      - The loop took 54 to 59 CPU-minutes a corner and CI about 400 CPU-minutes, so a
@@ -302,6 +304,7 @@ unless the row names the CI run.
      - Profile of a tt loop (84.6 % of the time in device loading, 4.22 Newton iterations a
        point, 331 accepted points a cycle, most after the clock and latch edges) and five
        cuts on 24-cycle runs, in ``doc/failures.rst``; none saves more than 2 % within the
-       0.5 mV allowed. The comparator offset bench runs its three staircases at once (74 to
-       28 CPU-minutes for 30 samples).
-     - CPU printed by ``times`` in ``.ci/run``; pending row loop-cpu.
+       0.5 mV allowed. The comparator offset bench runs its three staircases at once (55 s a
+       sample at ss_cold against 148 s).
+     - CPU printed by ``times`` in ``.ci/run``: the CI run of 1830dc8 took 88 minutes and
+       501 CPU-minutes, the loop 54 to 61 minutes a corner; pending row loop-cpu.
