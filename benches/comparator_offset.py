@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import bench_env, blocks, measure, thresholds  # noqa: E402
 
-PERIOD = 1562.5e-9
 LEVEL_TIME = 1530e-9      # after the latch falls
 EDGE_TIME = 755e-9        # latch edge, where the inputs are read
 DECISION_TIME = 790e-9
@@ -29,13 +28,13 @@ REFERENCES = ("lower", None, "upper")
 def run(folder, levels, vdd):
     """Inputs and decisions at every latch edge; levels[k] is comparator k's staircase, and
     inputs[k] its (sp - sn) - (rp - rn)."""
-    tokens = {"@TSTOP@": f"{len(levels[0]) * PERIOD:.5e}"}
+    tokens = {"@TSTOP@": f"{len(levels[0]) * blocks.PERIOD:.5e}"}
     for k in range(3):
         tokens[f"@STAIRCASE_P{k}@"] = blocks.staircase_pwl(levels[k], 1, LEVEL_TIME)
         tokens[f"@STAIRCASE_N{k}@"] = blocks.staircase_pwl(levels[k], -1, LEVEL_TIME)
     blocks.run_deck("comparator_offset.sp", folder, tokens)
     waves = measure.read_waveforms(pathlib.Path(folder) / "comparator_offset" / "staircase.txt")
-    edges = np.arange(len(levels[0])) * PERIOD + EDGE_TIME
+    edges = np.arange(len(levels[0])) * blocks.PERIOD + EDGE_TIME
     signals = [measure.sample(waves["time"], waves[f"input{k}"], edges) for k in range(3)]
     inputs = [signals[k] - (measure.sample(waves["time"], waves[name], edges) if name else 0.0)
               for k, name in enumerate(REFERENCES)]
