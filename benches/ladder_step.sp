@@ -12,7 +12,7 @@ op
 let step = 1e3 * (v(thp) - v(thn))
 let upper = 1e3 * (v(thp) - v(vcm_tap))
 let lower = 1e3 * (v(vcm_tap) - v(thn))
-let string_k = 0.9 / (-i(vrefp)) / 1e3
+let string_k = (v(vrefp) - v(vrefn)) / (-i(vrefp)) / 1e3
 echo "step_mv = $&step"
 echo "upper_mv = $&upper"
 echo "lower_mv = $&lower"

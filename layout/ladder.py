@@ -11,16 +11,17 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # DEVICES
 LEG_W = 1.0
-LEG_L = 12.2
+LEG_L = 10.48
 UNIT = 14.425               # decoupling unit, the capacitor bank's
 
 # LEG ORDER
-# Legs sit at positions -31 to 31 around a dummy at 0, one pitch apart. Each segment but
-# the outer pair's three odd legs takes whole mirror pairs, and those three sum to zero, so
-# every segment has its centroid at 0 and a linear gradient leaves the tap ratios alone.
-PAIRS = "TBPTBNTBTBPTBNTBTBPTBNTBTBTB"        # pairs 4 to 31
-SEGMENTS = {"T": [1, 2, -3], "B": [-1, -2, 3], "P": [], "N": []}
-for k, segment in enumerate(PAIRS, start=4):
+# Legs sit at positions -36 to 36 around a dummy at 0, one pitch apart. Every segment has an
+# odd count, so each takes three odd legs whose positions sum to zero and the rest as mirror
+# pairs. Every segment then has its centroid at 0, and a linear gradient leaves the tap
+# ratios alone.
+SEGMENTS = {"T": [4, 5, -9], "B": [-4, -5, 9], "P": [1, 2, -3], "N": [-1, -2, 3]}
+PAIRS = "TBTBPTBTBTNBTBTBTPBTBTBNTBTBTB"          # pairs 6 to 36 but 9
+for k, segment in zip([k for k in range(6, 37) if k != 9], PAIRS):
     SEGMENTS[segment] += [k, -k]
 
 # The string runs vrefp, top, thp, midp, vcm_tap, midn, thn, bottom, vrefn. Each segment is
@@ -30,7 +31,7 @@ ORDER = (sorted(SEGMENTS["T"]) + sorted(SEGMENTS["P"], reverse=True)
 TAPS = {len(SEGMENTS["T"]): "thp",
         len(SEGMENTS["T"]) + len(SEGMENTS["P"]): "vcm_tap",
         len(SEGMENTS["T"]) + len(SEGMENTS["P"]) + len(SEGMENTS["N"]): "thn"}
-DUMMIES = [-32, 0, 32]
+DUMMIES = [-37, 0, 37]
 
 # PLACEMENT
 PITCH = 2.0
@@ -117,7 +118,7 @@ for k in ORDER + DUMMIES:
 
 # LINKS
 # Link n joins leg n to leg n + 1, below the row for odd n and above it for even n, so
-# vrefp and vrefn end above and the three taps below.
+# vrefp and vrefn end above, thp and thn below, and vcm_tap above.
 links = {"top": [], "bottom": []}
 for n in range(1, len(ORDER)):
     side = "bottom" if n % 2 else "top"
@@ -196,7 +197,8 @@ for sign in (-1, 1):
     box(METAL3, x - 0.2, bottom_vss - 0.2, sign * row_end, bottom_vss + 0.2)
 
 # TAP TRACKS
-# Metal5 tracks below the link channel, each reached by a Metal4 riser from its link.
+# Metal5 tracks below the link channel, each reached by a Metal4 riser from its link. The
+# vcm_tap riser crosses the row between two legs.
 tap_y = {}
 first = bottom_vss - 2.0 - TAP_TRACK / 2
 for i, net in enumerate(["thp", "vcm_tap", "thn"]):

@@ -64,7 +64,7 @@ MIDDLE = ["inp", "inn", "outp", "outn", "vcm", "up", "un", "wp", "wn", "sump", "
 NMOS_GATES = ["p1", "p2", "p2e", "vss"]
 PMOS_GATES = ["p1b", "p2b", "p2eb", "vdd"]
 M2_PITCH = 0.6
-DESCENT = {"sump": -1.2, "vss": 0.0, "sumn": 1.2}
+DESCENT = {"sump": -4.0, "vss": 0.0, "sumn": 4.0}
 
 # LAYERS
 layout = db.Layout()
