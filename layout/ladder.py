@@ -264,8 +264,16 @@ layout.write(target)
 if len(sys.argv) > 2:
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
     view.load_layout(target, "sg13g2")
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
     view.max_hier()
+    for number, colour in ((128, 0xd02020), (30, 0x8040c0), (50, 0x40a0a0), (67, 0x3060d0), (36, 0x70c070), (126, 0xd08020)):
+        props = lay.LayerPropertiesNode()
+        props.source = f"{number}/0@1"
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = 0
+        props.transparent = False
+        view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
     view.save_image_with_options(sys.argv[2], 640, 400, 0, 0, 0, db.DBox(), False)
