@@ -166,7 +166,7 @@ for net, (side, k, xs) in tracks.items():
     box(METAL3, min(xs) - 0.2, ty - 0.2, max(xs) + 0.2, ty + 0.2)
 
 # STUBS
-for n, k in enumerate(ORDER):
+for k in ORDER:
     x = k * PITCH
     for side in ("top", "bottom"):
         joined = [net for net, (s, _, xs) in tracks.items() if s == side and x in xs
@@ -237,7 +237,7 @@ for g, net in enumerate(["thp", "vcm_tap", "thn"]):
     for dx in (-0.6, 0.6):
         square(TOPVIA1, middle + dx, tap_y[net], 0.42)
 
-# Cap sheet to the vss track, outside the tap tracks.
+# CAPACITOR SHEET TO VSS
 sheet_left = min(GROUP_X)
 sheet_right = max(GROUP_X) + 2 * PLATE
 outer = max(abs(x) for x in risers.values()) + 4.0

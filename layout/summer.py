@@ -152,7 +152,7 @@ def unit(xc, yc):
     pcell("cmim", xc - UNIT / 2, yc - UNIT / 2, w=UNIT, l=UNIT)
 
 
-# ARRAY
+# OUTLINE
 array_top = max(ROWS) * ROW_PITCH + PLATE / 2
 array_edge = max(DUMMY_COLUMNS) * COLUMN_PITCH + PLATE / 2 + LANE_SPACE + LANE
 block_top = RESERVOIR_ROWS * PLATE / 2
@@ -178,6 +178,7 @@ def extend(net, x):
     reach[net] = (min(low, x), max(high, x))
 
 
+# DUMMY COLUMNS
 for c in DUMMY_COLUMNS:
     xc = c * COLUMN_PITCH
     for r in ROWS:
@@ -186,6 +187,7 @@ for c in DUMMY_COLUMNS:
     box(TOPMETAL1, xc - STRAP / 2, -array_top + ENCLOSURE + 0.5, xc + STRAP / 2, vss0 + 1.0)
     topvia(xc, vss0, pad=False)
 
+# SIGNAL COLUMNS
 lanes = []
 for c, (side, u_rows) in COLUMNS.items():
     xc = c * COLUMN_PITCH
