@@ -167,6 +167,35 @@ Capacitor bank layout
   rather than the farthest one, so two units of the rightmost column floated and LVS
   failed. The cut now takes the farthest lane.
 
+Ladder and summer layout
+------------------------
+
+- **Substrate taps against the end dummies (pSD.b, EXTB.c).** The ladder's substrate-tap
+  strips sat within 0.31 um of the end dummies' implant and EXTBlock. They were moved 2 um
+  further out.
+- **vrefn shorted to vss.** The vrefn track ran outward across the Metal3 vss bar, and LVS
+  found the two nets joined. Both reference tracks now turn inward, each on its own level.
+- **Ladder step ahead of the signal at ss_cold.** With 62 legs (12 in the middle, 174.2 mV)
+  the taps sagged more than the summing node while the comparators decided, and the step
+  became ladder-limited at 169.84 mV at ss_cold (170.25 at tt), 1.1 % above the 168 mV that
+  keeps 5 % margin. With 72 legs and 14 in the middle (175.0 mV) the signal is the limit
+  again, at 170.31 mV at ss_cold.
+- **Gate contact on the wrong side (Cnt.g).** The summer's NMOS gate-contact poly was
+  extended on the wrong side of the contact. The extension was flipped.
+- **Wide plates near the vss track (M5.f).** The summer's Metal5 plates were 0.5 um from
+  the vss track, under the 0.6 um spacing of wide metal. The track was moved up 0.3 um.
+- **Summing-node parasitic above its estimate.** sump first carried 46.4 fF to vss; moving
+  the sump and sumn drops under the middle dummy column took off 3.8 fF, and three further
+  variants saved 0.6 to 1.8 fF each and were not kept. Each summing node now carries 43 to
+  46 fF to vss and 6 fF to the other, against the 30 fF that the schematic estimated.
+  Magic gives each unit's top plate about 1.26 fF to the substrate (a lone unit was
+  extracted to check), 34 fF for 27 units, which the kit's cap_cmim model leaves out and
+  the estimate did not count. The loaded gain still agrees with the ladder within 1 %, and
+  the step keeps its margin.
+- **Route fault on a drawn summer.** The fault patched the summer's wire-load lines, which
+  the drawn summer no longer has. It now adds a 300 fF capacitor from each summing node to
+  vss in the schematic and the layout alike, and its entry rebuilds the summer's GDS.
+
 Corners of the loop
 -------------------
 
