@@ -54,14 +54,16 @@ loop-mismatch: layout
 dwa:
 	$(PYTHON) benches/dwa.py
 
-# GDS of the drawn core into build/gds, and the layout plots in doc/
+# GDS of the drawn cells into build/gds, and the layout plots in doc/
 layout:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds
+	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds
 
 layout-png:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds doc/capbank_layout.png
+	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds doc/switches_layout.png
 
 signoff: layout
 	signoff run $(CONFIG)

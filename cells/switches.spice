@@ -287,40 +287,4 @@ xtbnrst_p tbn rstb vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.
 xbf2bnrst_n bf2bn rst vcm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbf2bnrst_p bf2bn rstb vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOADS
-* The reference inverters sit in a row beside the Cs1 and Cs2 switches, so each level
-* net is short. The path gating nets run along the six switches of their path.
-xwref1p0 ref1p0 vss cparasitic c=4f                ; 30 um to two switches
-xwref1p1 ref1p1 vss cparasitic c=4f
-xwref1p2 ref1p2 vss cparasitic c=4f
-xwref1n0 ref1n0 vss cparasitic c=4f
-xwref1n1 ref1n1 vss cparasitic c=4f
-xwref1n2 ref1n2 vss cparasitic c=4f
-xwref2p0 ref2p0 vss cparasitic c=6f                ; switches of both Cs2 paths, 50 um
-xwref2p1 ref2p1 vss cparasitic c=6f
-xwref2p2 ref2p2 vss cparasitic c=6f
-xwref2n0 ref2n0 vss cparasitic c=6f
-xwref2n1 ref2n1 vss cparasitic c=6f
-xwref2n2 ref2n2 vss cparasitic c=6f
-xwsel0b sel0b vss cparasitic c=2f                   ; local, 15 um
-xwsel0buf sel0buf vss cparasitic c=2f
-xwsel1b sel1b vss cparasitic c=2f
-xwsel1buf sel1buf vss cparasitic c=2f
-xwsel2b sel2b vss cparasitic c=2f
-xwsel2buf sel2buf vss cparasitic c=2f
-xwseld0b seld0b vss cparasitic c=2f
-xwseld0buf seld0buf vss cparasitic c=2f
-xwseld1b seld1b vss cparasitic c=2f
-xwseld1buf seld1buf vss cparasitic c=2f
-xwseld2b seld2b vss cparasitic c=2f
-xwseld2buf seld2buf vss cparasitic c=2f
-xwa2ref a2ref vss cparasitic c=12f                 ; six switch gates, 120 um
-xwa2refb a2refb vss cparasitic c=12f
-xwa2cm a2cm vss cparasitic c=12f
-xwa2cmb a2cmb vss cparasitic c=12f
-xwb2ref b2ref vss cparasitic c=12f
-xwb2refb b2refb vss cparasitic c=12f
-xwb2cm b2cm vss cparasitic c=12f
-xwb2cmb b2cmb vss cparasitic c=12f
-xwfirst first vss cparasitic c=4f                   ; both gating blocks
 .ends switches
