@@ -127,9 +127,9 @@ CHANNELS = [
 # the middle, so that no phase runs beside one side's plates and not the other's.
 TRUNKS = [("rst", 98.0, [1, 6])]
 for side, path in ((1, "b"), (-1, "a")):
-    for k, net in enumerate(["2", "2b", "2ref", "2refb", "2cm", "2cmb"]):
-        TRUNKS.append((path + net, side * (74.0 + 0.6 * k), [1, 8 if net == "2cmb" else
-                                                             4 if net.endswith("b") else 6]))
+    for k, (net, c) in enumerate([("2", 6), ("2b", 4), ("2ref", 6), ("2refb", 4), ("2cm", 6),
+                                  ("2cmb", 8)]):
+        TRUNKS.append((path + net, side * (74.0 + 0.6 * k), [1, c]))
 for k, (level, gate_p, input_p, gate_n, input_n, w) in enumerate(LEVELS):
     TRUNKS += [(gate_p, LEVEL_U + k * LEVEL_PITCH + 1.43, [1, 5]),
                (gate_n, -LEVEL_U - k * LEVEL_PITCH - 1.43, [1, 5])]
@@ -137,7 +137,7 @@ for side in (1, -1):
     TRUNKS += [("vcm", side * 100.0, [3, 5, 7]), ("vdd", side * 102.0, [0, 4, 8]),
                ("vss", side * 104.0, [2, 6])]
 
-GAP_MARGIN = 1.0            # row edge to the nearest track
+MARGIN = 1.0                # row edge to the nearest track
 PITCH = 0.7                 # track pitch
 TRACK = 0.3
 TAP = 1.0
@@ -258,7 +258,7 @@ v = 0.0
 for r, (kind, align) in enumerate(ROWS):
     height = max(max(layout.cell(p[2]).dbbox_per_layer(ACTIV).height() for p in parts[r]), TAP)
     if r > 0:
-        v = rows[-1][1] + 2 * GAP_MARGIN + PITCH * (len(CHANNELS[r]) - 1)
+        v = rows[-1][1] + 2 * MARGIN + PITCH * (len(CHANNELS[r]) - 1)
     rows.append((v, v + height))
     tap = "ptap1" if kind == "nmos" else "ntap1"
     supply = "vss" if kind == "nmos" else "vdd"
@@ -298,8 +298,8 @@ for r, (kind, align) in enumerate(ROWS):
 
 def level_v(c, k):
     if c == 0:
-        return -GAP_MARGIN - (len(CHANNELS[0]) - 1 - k) * PITCH
-    return rows[c - 1][1] + GAP_MARGIN + k * PITCH
+        return -MARGIN - (len(CHANNELS[0]) - 1 - k) * PITCH
+    return rows[c - 1][1] + MARGIN + k * PITCH
 
 
 tracks = {}
@@ -344,7 +344,7 @@ for c, items in ends.items():
 # PORTS
 # Each plate's trunk runs to the bank side at its port's y and ends in a stack up to the
 # bank's own layer: TopMetal1 for bottom plates, Metal5 for top plates.
-edge = rows[-1][1] + GAP_MARGIN + PITCH * (len(CHANNELS[-1]) - 1) + EDGE
+edge = rows[-1][1] + MARGIN + PITCH * (len(CHANNELS[-1]) - 1) + EDGE
 ports = []
 for net, y, *_ in SLICES:
     for name, u in ((net, y), (other(net), -y)):
@@ -417,8 +417,9 @@ layout.write(target)
 if len(sys.argv) > 2:
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("text-visible", "false")
     view.load_layout(target, "sg13g2")
     view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(sys.argv[2], 240, 540, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(sys.argv[2], 260, 600, 0, 0, 0, db.DBox(), False)
