@@ -60,12 +60,14 @@ layout:
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds
 	$(PYTHON_EXE) layout/ladder.py build/gds/ladder.gds
 	$(PYTHON_EXE) layout/summer.py build/gds/summer.gds
+	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds
 
 layout-png:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds doc/capbank_layout.png
 	$(PYTHON_EXE) layout/ladder.py build/gds/ladder.gds doc/ladder_layout.png
 	$(PYTHON_EXE) layout/summer.py build/gds/summer.gds doc/summer_layout.png
+	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds doc/switches_layout.png
 
 signoff: layout
 	signoff run $(CONFIG)
