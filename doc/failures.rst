@@ -196,6 +196,26 @@ Ladder and summer layout
   the drawn summer no longer has. It now adds a 300 fF capacitor from each summing node to
   vss in the schematic and the layout alike, and its entry rebuilds the summer's GDS.
 
+Switch array layout
+-------------------
+
+- **Gating trunks between the middle ports.** The first placement ran the A and B gating
+  trunks between the middle ports, where bs2bp2 coupled 6.7 fF to b2ref and bs2bn2 the same
+  to a2ref, one side each. The gating moved to the far edge with its trunks in the empty
+  band, and the p and n nodes of every pair now agree within 0.1 fF.
+- **outp and outn unequal to vcm.** The track order gave outp 8.5 fF to vcm and outn 16.0 fF.
+  The order is now inp, outp, vcm, outn, inn, which gives 15.96 and 15.92 fF.
+- **Cell taller than the bank.** Outer taps and a well edge were taken from mirrored part
+  origins, and the cell came out 250 um tall against the bank's 242 um. They were removed
+  and the well is computed from the parts, which gives 242.5 um.
+- **Floating plates in the injection bench.** Path B's plates had no DC path at the
+  operating point (tbp settled at 0.541 V), and the schematic run showed 47 pC moved. Both
+  paths now sample in phase 1 of the bench cycle.
+- **Integrators at 256 V.** The bench integrates each source's current on a capacitor with
+  a 1e15 ohm DC path, which leakage charged to 256 V. They are now 1 fF with 1e12 ohm.
+- **False trunk overlap.** Trunks at 0.6 um pitch tripped the script's own overlap check on
+  float rounding. The check now compares with 0.59 um.
+
 Corners of the loop
 -------------------
 
