@@ -58,10 +58,12 @@ dwa:
 layout:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds
+	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds
 
 layout-png:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds doc/capbank_layout.png
+	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds doc/comparator_layout.png
 
 signoff: layout
 	signoff run $(CONFIG)

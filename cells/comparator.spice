@@ -61,24 +61,4 @@ xb2p qb q bm vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb1n qb ia vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xb2n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* WIRE LOADS
-* About 15 by 12 um per comparator, three side by side under the summer. Each node takes
-* its local route on Metal1 and Metal2.
-* The loads on da, db, oa and ob also keep the regeneration time constants above a few
-* ps, where ngspice stopped with 'timestep too small' at a latch edge without them.
-xwda da vss cparasitic c=1.5f                    ; two drains and a source, 8 um
-xwdb db vss cparasitic c=1.5f
-xwoa oa vss cparasitic c=2f                      ; cross-coupled gates and the buffer, 10 um
-xwob ob vss cparasitic c=2f
-xwta taila vss cparasitic c=1f
-xwtb tailb vss cparasitic c=1f
-xwsa sinka vss cparasitic c=1f
-xwsb sinkb vss cparasitic c=1f
-xwbias bias vss cparasitic c=2f
-xwia ia vss cparasitic c=0.5f
-xwib ib vss cparasitic c=0.5f
-xwqm qm vss cparasitic c=0.3f
-xwbm bm vss cparasitic c=0.3f
-xwq q vss cparasitic c=1f
-xwqb qb vss cparasitic c=1f
 .ends comparator
