@@ -71,28 +71,30 @@ ROWS = [
 
 # CHANNELS
 # Metal2 tracks of each channel, bottom to top. Nets on one level must not overlap. da and
-# db, and oa and ob, have the same span and change order between channels, so that both
-# halves get the same length of wire.
+# db, and oa and ob, have the same span, mirrored neighbours, and swap order between
+# channels, so that both halves get the same wire. A name with a star is a second track of
+# that net, a shield that only its trunks reach.
 CHANNELS = [
     [["vdd"]],
     [["vss"], ["bias"]],
-    [["sinka", "sinkb"], ["latch"], ["taila"], ["tailb"], ["db"], ["da"], ["oa"], ["ob"]],
-    [["sp"], ["sn"], ["rp"], ["rn"], ["taila", "tailb"], ["da"], ["db"], ["oa", "ob"]],
-    [["sp", "sn"], ["rp", "rn"], ["oa"], ["ob"], ["vss"]],
-    [["taila", "tailb"], ["da", "db"], ["oa"], ["ob"], ["ia", "ib"], ["q"], ["qb"], ["bm", "qm"]],
+    [["latch"], ["sinka", "sinkb"], ["vss*"], ["oa"], ["da"], ["taila"], ["tailb"], ["db"], ["ob"],
+     ["vss"]],
+    [["oa", "ob"], ["sn"], ["rn"], ["db"], ["taila", "tailb"], ["da"], ["rp"], ["sp"]],
+    [["sp"], ["ob"], ["oa"], ["sn"], ["rp", "rn"], ["vss"]],
+    [["taila", "tailb"], ["da", "db"], ["ia", "ib"], ["q"], ["ob"], ["oa"], ["qb"], ["bm", "qm"]],
     [["latch"], ["vdd"]],
 ]
 
 # TRUNKS
 # Metal3 verticals of the left half (net, x, channels); each is mirrored with its net.
 TRUNKS = [
-    ("vdd", -29.0, [0, 6]),
-    ("vss", -18.0, [1, 4]),
+    ("vdd", -30.2, [0, 6]),
+    ("q", -19.0, [5]),
+    ("vss", -18.0, [1, 2, 4]),
     ("latch", -17.0, [2, 6]),
     ("taila", -16.0, [2, 3, 5]),
     ("oa", -15.0, [2, 3, 4, 5]),
     ("da", -14.0, [2, 3, 5]),
-    ("q", -13.0, [5]),
     ("sp", -2.0, [3, 4]),
     ("rp", -0.8, [3, 4]),
 ]
@@ -111,7 +113,7 @@ PITCH = 0.6
 TRACK = 0.28
 TAP = 1.0
 GRID = 0.005
-CAP_X = 19.6
+CAP_X = 21.6
 
 # LAYERS
 layout = db.Layout()
@@ -341,7 +343,7 @@ for net, x, channels, end in all_trunks:
     if net in BOTTOM_PORTS:
         end = end + [bottom]
         edges[net] = (x, bottom + 0.3)
-    ys = [reach(c, net, x) for c in channels]
+    ys = [reach(c, name, x) for c in channels for name in (net, net + "*") if (c, name) in tracks]
     box(METAL3, x - 0.15, min(ys + end) - 0.15, x + 0.15, max(ys + end) + 0.15)
     for ty in ys:
         square(VIA2, x, ty, 0.19)
