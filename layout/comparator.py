@@ -77,11 +77,11 @@ ROWS = [
 CHANNELS = [
     [["vdd"]],
     [["vss"], ["bias"]],
-    [["latch"], ["sinka", "sinkb"], ["vss*"], ["oa"], ["da"], ["taila"], ["tailb"], ["db"], ["ob"],
-     ["vss"]],
-    [["oa", "ob"], ["sn"], ["rn"], ["db"], ["taila", "tailb"], ["da"], ["rp"], ["sp"]],
+    [["latch"], ["sinka", "sinkb"], ["vss*"], ["oa"], ["da"], ["db"], ["ob"], ["vss"], ["taila"],
+     ["tailb"]],
+    [["oa", "ob"], ["sn"], ["rn"], ["db"], ["da"], ["rp"], ["sp"], ["taila", "tailb"]],
     [["sp"], ["ob"], ["oa"], ["sn"], ["rp", "rn"], ["vss"]],
-    [["taila", "tailb"], ["da", "db"], ["ia", "ib"], ["q"], ["ob"], ["oa"], ["qb"], ["bm", "qm"]],
+    [["taila", "tailb"], ["ia", "ib"], ["da", "db"], ["q"], ["ob"], ["oa"], ["qb"], ["bm", "qm"]],
     [["latch"], ["vdd"]],
 ]
 
@@ -90,9 +90,9 @@ CHANNELS = [
 TRUNKS = [
     ("vdd", -30.2, [0, 6]),
     ("q", -19.0, [5]),
-    ("vss", -18.0, [1, 2, 4]),
-    ("latch", -17.0, [2, 6]),
-    ("taila", -16.0, [2, 3, 5]),
+    ("taila", -18.0, [2, 3, 5]),
+    ("vss", -17.0, [1, 2, 4]),
+    ("latch", -16.0, [2, 6]),
     ("oa", -15.0, [2, 3, 4, 5]),
     ("da", -14.0, [2, 3, 5]),
     ("sp", -2.0, [3, 4]),
@@ -355,6 +355,13 @@ for n1, x1, a1, b1 in spans:
             raise SystemExit(f"trunks {n1} and {n2} overlap at x={x1}")
 
 # TRACKS
+# A net whose mirror image runs on another level of the channel spans both, so that a tail
+# beside them couples alike to da and db, or to oa and ob.
+for (c, net), track in list(tracks.items()):
+    other = tracks.get((c, MIRROR.get(net)))
+    if other and other[3] != track[3]:
+        track[1] = other[1] = min(track[1], other[1])
+        track[2] = other[2] = max(track[2], other[2])
 EDGE = -rows[0][2] + 0.6
 for net, c in ROW_PORTS.items():
     reach(c, net, -EDGE + 0.3)
