@@ -23,7 +23,7 @@ def waves(inputs, flip, reference=0.1745, decide_at=780e-9):
 
 def staircase(centre, step, count):
     levels = [centre - step * count / 2 + (j + 0.5) * step for j in range(count)]
-    return [levels[0]] * systematic.LEAD_CYCLES + levels, count
+    return [levels[0]] * systematic.LEAD_CYCLES + levels, systematic.LEAD_CYCLES + np.arange(count)
 
 
 def test_offset_is_midway_between_last_low_and_first_high():
@@ -79,7 +79,7 @@ def test_record_shorter_than_the_staircase_fails():
     inputs, count = staircase(0.1745, 1e-4, 30)
     time, level, reference, decision = waves(inputs, 0.0)
     with pytest.raises(ValueError):
-        systematic.offset(time, level, reference, decision, VDD, count + 5)
+        systematic.offset(time, level, reference, decision, VDD, np.append(count, count[-1] + 5))
 
 
 def test_garbled_input_fails():
@@ -89,3 +89,14 @@ def test_garbled_input_fails():
     level[len(level) // 3:] = np.nan
     with pytest.raises(ValueError):
         systematic.offset(time, level, reference, decision, VDD, count)
+
+
+def test_only_the_given_cycles_are_read():
+    # Every other cycle is a preset far above the threshold, whose decisions are high.
+    inputs, count = staircase(0.1745, 1e-4, 30)
+    steps = [inputs[0]] + [level for pair in zip([0.1945] * 30, inputs[1:]) for level in pair]
+    time, level, reference, decision = waves(steps, 0.43e-3)
+    cycles = 2 + 2 * np.arange(30)
+    assert systematic.offset(time, level, reference, decision, VDD, cycles) == pytest.approx(0.40e-3, abs=1e-9)
+    with pytest.raises(ValueError):
+        systematic.offset(time, level, reference, decision, VDD, cycles - 1)
