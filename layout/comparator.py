@@ -59,7 +59,8 @@ MIRROR = dict(PAIRS + [(b, a) for a, b in PAIRS])
 # ROWS
 # Bottom to top: the left half up to the axis, then the parts on the axis. The right half is
 # the mirror image. Stub directions are given for source, drain and gate (u to the channel
-# above the row, d to the one below); a dummy is tied to the tap beside it on Metal1.
+# above the row, d to the one below). x marks a dummy, which is tied on Metal1 to the tap
+# on its outer side, and that tap.
 ROWS = [
     (["ntap d"], ["xref duu"]),
     (["ptap d", "xswa uuu", "xsinka dud"], ["xdiode ddd"]),
@@ -113,7 +114,7 @@ PITCH = 0.6
 TRACK = 0.28
 TAP = 1.0
 GRID = 0.005
-CAP_X = 21.6
+CAP_X = 21.6                # decoupling MIM, right of the core and clear of the qb trunk
 
 # LAYERS
 layout = db.Layout()
@@ -186,8 +187,7 @@ def footprint(name):
 stubs = [[] for _ in ROWS]
 rows = []
 y = 0.0
-for r, (left, centre, *spacing) in enumerate(ROWS):
-    gap = spacing[0] if spacing else GAP
+for r, (left, centre) in enumerate(ROWS):
     right = [" ".join([MIRROR.get(item.split()[0], item.split()[0]), item.split()[1], "~"])
              for item in reversed(left)]
     items = left + centre + right
@@ -197,12 +197,12 @@ for r, (left, centre, *spacing) in enumerate(ROWS):
     if r > 0:
         y = rows[-1][1] + 2 * MARGIN + PITCH * (len(CHANNELS[r]) - 1)
     y = grid(y)
-    span = sum(widths) + gap * (len(items) - 1)
+    span = sum(widths) + GAP * (len(items) - 1)
     xs = []
     x = -span / 2
     for width in widths:
         xs.append(grid(x))
-        x += width + gap
+        x += width + GAP
     for k in range(len(right)):
         xs[-1 - k] = -xs[k] - widths[k]
     rows.append((y, y + height, xs[0]))
@@ -216,7 +216,7 @@ for r, (left, centre, *spacing) in enumerate(ROWS):
                 net = "vss" if name == "ptap" else "vdd"
                 stubs[r].append((x + TAP / 2, y + height - 0.3 if dirs == "u" else y + 0.3, dirs, net, 0.16))
             continue
-        kind, w, l, ng, drain, gate, source = DEVICES[name]
+        drain, gate, source = DEVICES[name][4:]
         cell = part_cell(name, height)
         trans = db.DTrans(db.DTrans.M90, db.DVector(x + width, y)) if mirror else db.DTrans(x, y)
         top.insert(db.DCellInstArray(cell, trans))
@@ -234,7 +234,7 @@ for r, (left, centre, *spacing) in enumerate(ROWS):
 
         if dirs == "x":
             # Dummy: both strips and the gate go to the tap on its outer side.
-            tap_x = x - gap - TAP / 2 if not mirror else x + width + gap + TAP / 2
+            tap_x = x - GAP - TAP / 2 if not mirror else x + width + GAP + TAP / 2
             reach_x = [tap_x, xc] + [strip.center().x for strip in strips]
             box(METAL1, tap_x - 0.3, y + height - 0.3, tap_x + 0.3, yc + 0.15)
             box(METAL1, min(reach_x) - 0.15, yc - 0.15, max(reach_x) + 0.15, yc + 0.15)
@@ -297,9 +297,6 @@ for r, row_stubs in enumerate(stubs):
         vias[c, net].append(x)
         square(METAL1, x, ty, 0.31)
         square(VIA1, x, ty, 0.19)
-if os.environ.get("DEBUG"):
-    for c, items in sorted(ends.items()):
-        print(c, sorted((round(x, 2), d, k, n) for x, d, k, n in items), file=sys.stderr)
 for c, items in ends.items():
     for x1, d1, k1, n1 in items:
         for x2, d2, k2, n2 in items:
@@ -310,7 +307,7 @@ for c, items in ends.items():
 # bias is the top plate. Both plates drop to Metal3 beside the MIM, right of the core.
 SIZE = 6.0
 cap_x = CAP_X
-cap_y = grid(rows[1][0])
+cap_y = rows[1][0]
 top.insert(db.DCellInstArray(pcell("cmim", w=SIZE, l=SIZE), db.DTrans(cap_x, cap_y)))
 plate_y = cap_y + SIZE / 2
 stack_x = {"top": cap_x + SIZE + 1.6, "bottom": cap_x - 1.6}
@@ -376,7 +373,7 @@ for (c, n1), (y1, a1, b1, k1) in tracks.items():
             raise SystemExit(f"channel {c}: tracks {n1} and {n2} overlap")
 
 # WELLS
-for r, (left, centre, *_) in enumerate(ROWS):
+for r, (left, centre) in enumerate(ROWS):
     if any(p.startswith("ntap") for p in left + centre):
         bottom_well = -1.6 if r == 0 else rows[r][0] - 1.0
         box(NWELL, rows[r][2] - 1.0, bottom_well, -rows[r][2] + 1.0, rows[r][1] + 1.0)
