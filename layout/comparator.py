@@ -333,6 +333,7 @@ for net, x, channels in TRUNKS:
     all_trunks.append((MIRROR.get(net, net), -x, channels, []))
 all_trunks += extra_trunks
 edges = {}
+spans = []
 for net, x, channels, end in all_trunks:
     if net in TOP_PORTS:
         end = end + [height]
@@ -341,11 +342,13 @@ for net, x, channels, end in all_trunks:
         end = end + [bottom]
         edges[net] = (x, bottom + 0.3)
     ys = [reach(c, name, x) for c in channels for name in (net, net + "*") if (c, name) in tracks]
-    box(METAL3, x - 0.15, min(ys + end) - 0.15, x + 0.15, max(ys + end) + 0.15)
+    # A trunk also spans the levels of its mirror image, so that a pair of trunks has one
+    # length and one neighbour beside it.
+    pair = [tracks[c, MIRROR[net]][0] for c in channels if (c, MIRROR.get(net)) in tracks]
+    spans.append((net, x, min(ys + end + pair), max(ys + end + pair)))
+    box(METAL3, x - 0.15, min(ys + end + pair) - 0.15, x + 0.15, max(ys + end + pair) + 0.15)
     for ty in ys:
         square(VIA2, x, ty, 0.19)
-spans = [(net, x, min([tracks[c, net][0] for c in ch] + e), max([tracks[c, net][0] for c in ch] + e))
-         for net, x, ch, e in all_trunks]
 for n1, x1, a1, b1 in spans:
     for n2, x2, a2, b2 in spans:
         if n1 != n2 and abs(x1 - x2) < 0.6 and a1 < b2 + 0.5 and a2 < b1 + 0.5:
