@@ -61,6 +61,7 @@ layout:
 	$(PYTHON_EXE) layout/ladder.py build/gds/ladder.gds
 	$(PYTHON_EXE) layout/summer.py build/gds/summer.gds
 	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds
+	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds
 
 layout-png:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png
@@ -68,6 +69,7 @@ layout-png:
 	$(PYTHON_EXE) layout/ladder.py build/gds/ladder.gds doc/ladder_layout.png
 	$(PYTHON_EXE) layout/summer.py build/gds/summer.gds doc/summer_layout.png
 	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds doc/switches_layout.png
+	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds doc/comparator_layout.png
 
 signoff: layout
 	signoff run $(CONFIG)
