@@ -216,6 +216,34 @@ Switch array layout
 - **False trunk overlap.** Trunks at 0.6 um pitch tripped the script's own overlap check on
   float rounding. The check now compares with 0.59 um.
 
+Comparator layout
+-----------------
+
+- **Latch-up distance (LU.a).** The P+ of the 56 um reference PMOS lay more than 20 um from
+  a well tie. Three ntaps now sit under the device.
+- **Notches at the gate pads (M1.b).** 0.16 um stubs joining 0.31 um gate and via pads left
+  notches. Gate stubs are now 0.31 um wide.
+- **Overlapping Via2 (V2.a).** The capacitor's vss stack sat 0.1 um off the vss trunk. The
+  stack was moved onto it.
+- **Floating dummies in LVS.** The dummies' tie bar stopped at the gate contact, so their
+  strips floated and LVS found extra devices. The bar now covers both strips.
+- **Contradictory track orders.** With the two quad rows facing one channel, the mirrored
+  halves needed opposite track orders. Both rows now send source and drain down and gates up.
+- **Mirrored parts with source and drain swapped.** The strip order of the mirrored parts
+  was reversed. It was found in the stub listing before DRC and corrected.
+- **12 mV of systematic offset from the wiring.** In the first cut taila ran beside da only,
+  the paired tracks covered half their spans, and the latch trunk ran beside unequal oa and
+  ob trunks (1.37 against 1.22 fF). A vss shield in the channel gave 8.2 mV, the tails moved
+  to the channel tops with their trunks off oa and da gave 1.8 to 2.9 mV over the corners,
+  and paired trunks that span both their levels gave 0.3 to 0.6 mV. On that netlist,
+  making every wire capacitance mirror-symmetric gave -0.1 mV.
+- **Decision memory.** q ran next to ob and qb next to oa (4.7 fF), so a change of state
+  of the SR latch kicked the regenerating nodes and moved the next threshold by 0.2 to
+  0.4 mV. At ss_cold the 30-sample offset run then lost 10 to 16 samples to staircases that
+  flipped twice. q and qb now keep away from oa and ob (0.2 fF), and oa and ob are shielded
+  by vss in the top channel. The systematic offset after a low and after a high decision
+  is now the same at every corner.
+
 Corners of the loop
 -------------------
 
