@@ -19,8 +19,8 @@ def main():
     output = bench_env.run_ngspice(folder, "comparator_kickback")
 
     trials = thresholds.read_trials(output)
-    if len(trials) != 36:
-        raise SystemExit(f"comparator_kickback: {len(trials)} trials in {folder / 'deck.log'}, not 36")
+    if len(trials) != 42:
+        raise SystemExit(f"comparator_kickback: {len(trials)} trials in {folder / 'deck.log'}, not 42")
     try:
         levels, shifts, worst = thresholds.kickback(trials, vdd)
     except ValueError as error:

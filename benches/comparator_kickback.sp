@@ -85,9 +85,10 @@ let nominal[2] = 0.6
 * Each comparator in turn, first with all three latching at 755 ns (cases 0 to 2) and then with
 * the other two at 775 ns (cases 3 to 5). The late latches still fall at 1500 ns, because a
 * later fall leaves their gate charge on the summing node after p2e opens at 1530 ns.
-* u is bisected six times over 22.4 mV around the nominal threshold, so the last bracket is
-* 0.1 mV of y. A threshold more than 3.2 mV of y from nominal is never bracketed and fails
-* the bench. Each trial prints y = sump - sumn at 754 ns of the second cycle and the
+* u is bisected seven times over 44.8 mV around the nominal threshold, so the last bracket is
+* 0.1 mV of y. The outer taps stand 175.0 mV apart while the loaded summer gives 0.6 V of u
+* about 172.7 mV of y, so the outer thresholds sit 2 to 3 mV of y from nominal, and a
+* threshold more than 6.4 mV of y from nominal is never bracketed and fails the bench. Each trial prints y = sump - sumn at 754 ns of the second cycle and the
 * decision, read at 774 ns before a late latch edge.
 let case = 0
 while case lt 6
@@ -106,10 +107,10 @@ while case lt 6
     alter @vlatch2[pulse] = [ 0 $rail 775n 2n 2n 723n 1562.5n ]
   end
 
-  let low = nominal[k] - 11.2m
-  let high = nominal[k] + 11.2m
+  let low = nominal[k] - 22.4m
+  let high = nominal[k] + 22.4m
   let step = 0
-  while step lt 6
+  while step lt 7
     let u = (low + high)/2
     let plus = 0.6 + u/2
     let minus = 0.6 - u/2

@@ -196,6 +196,15 @@ Ladder and summer layout
   the drawn summer no longer has. It now adds a 300 fF capacitor from each summing node to
   vss in the schematic and the layout alike, and its entry rebuilds the summer's GDS.
 
+- **Kickback bench out of its window on the drawn quantizer.** With the ladder, summer and
+  comparators all extracted, the upper comparator's threshold stood at 176.0 mV of y at
+  ss_cold, 3.3 mV above the y that 0.6 V of u gives through the loaded summer (172.7 mV),
+  and the bisection, 3.2 mV of y wide on either side, never bracketed it. The outer taps
+  are 175.0 mV apart (14 of 72 legs), 1.3 % above the loaded signal step, and the middle
+  comparator reads 1.5 mV through the summer. The bisection now spans 6.4 mV of y on
+  either side in seven steps, with the same 0.1 mV last bracket; the kickback then reads
+  0.81 mV at ss_cold and 0.80 mV at ff_hot.
+
 Switch array layout
 -------------------
 

@@ -198,7 +198,7 @@ each configuration in `signoff/`. Other targets:
 | `make plots` | every datasheet plot, the layouts included |
 | `make loop` | 256-cycle loop on transistors at tt, its figures and `doc/loop_tt.png` |
 | `make loop-mismatch` | the loop at ss_hot, nominal and three fixed mismatch seeds, in parallel |
-| `make layout` | GDS of the OTA and the capacitor bank into `build/gds/` |
+| `make layout` | GDS of the six drawn cells into `build/gds/` |
 | `make layout-png` | the layout plots in `doc/` |
 | `make ntf` | NTF synthesis: alpha, poles, loop filter taps, capacitor ratios |
 | `make dwa` | the DWA's self-checking Icarus testbench |
@@ -208,11 +208,11 @@ each configuration in `signoff/`. Other targets:
 | path | content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `whasel.spice` is the analog top and the network that loads the OTA |
-| `layout/` | one KLayout script a drawn cell (OTA, capacitor bank) |
+| `layout/` | one KLayout script a drawn cell (OTA, capacitor bank, switch array, summer, ladder, comparator) |
 | `rtl/dwa.sv` | data-weighted averaging, three pointers and the first-transfer flag |
 | `benches/` | ngspice decks, the loop, model and logic command benches, the DWA testbench, the loop's measurements and timing, plots of transistor runs |
 | `model/` | NTF synthesis, the behavioural model of the loop, spectrum, model plots |
 | `flow/dwa/` | stock OpenROAD flow set-up and timing script for the DWA |
-| `signoff/` | sign-off configurations (whasel, ota, capbank, crossed), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (whasel, crossed, and one for each drawn cell), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the NTF and the bench helpers; planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, plots |
