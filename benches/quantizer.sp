@@ -57,13 +57,19 @@ xload0 dout0 0 cparasitic c=5f
 .ic v(dout2)=0 v(dout2b)={vdd} v(dout1)=0 v(dout1b)={vdd} v(dout0)=0 v(dout0b)={vdd}
 
 * LATCH-EDGE TIME POINTS
-* This source drives nothing. Its corners are breakpoints every 0.2 ns from 755 to 765 ns of
-* each cycle, so the written waveforms resolve the comparators' gate charge and decisions.
-vedge edge 0 pwl(0 0 755n 0 755.2n 1 755.4n 0 755.6n 1 755.8n 0 756n 1 756.2n 0 756.4n 1 756.6n 0
-+ 756.8n 1 757n 0 757.2n 1 757.4n 0 757.6n 1 757.8n 0 758n 1 758.2n 0 758.4n 1 758.6n 0 758.8n 1
-+ 759n 0 759.2n 1 759.4n 0 759.6n 1 759.8n 0 760n 1 760.2n 0 760.4n 1 760.6n 0 760.8n 1 761n 0
-+ 761.2n 1 761.4n 0 761.6n 1 761.8n 0 762n 1 762.2n 0 762.4n 1 762.6n 0 762.8n 1 763n 0 763.2n 1
-+ 763.4n 0 763.6n 1 763.8n 0 764n 1 764.2n 0 764.4n 1 764.6n 0 764.8n 1 765n 0 {period} 0) r=0
+* This source drives nothing. Its corners are breakpoints every 0.2 ns from 755 to 775 ns of
+* each cycle, up to the register edge of dec, so the written waveforms resolve the
+* comparators' gate charge and decisions.
+vedge edge 0 pwl(0 0 755n 0 755.2n 1 755.4n 0 755.6n 1 755.8n 0 756n 1 756.2n 0 756.4n 1 756.6n
++ 0 756.8n 1 757n 0 757.2n 1 757.4n 0 757.6n 1 757.8n 0 758n 1 758.2n 0 758.4n 1 758.6n 0
++ 758.8n 1 759n 0 759.2n 1 759.4n 0 759.6n 1 759.8n 0 760n 1 760.2n 0 760.4n 1 760.6n 0 760.8n
++ 1 761n 0 761.2n 1 761.4n 0 761.6n 1 761.8n 0 762n 1 762.2n 0 762.4n 1 762.6n 0 762.8n 1 763n
++ 0 763.2n 1 763.4n 0 763.6n 1 763.8n 0 764n 1 764.2n 0 764.4n 1 764.6n 0 764.8n 1 765n 0
++ 765.2n 1 765.4n 0 765.6n 1 765.8n 0 766n 1 766.2n 0 766.4n 1 766.6n 0 766.8n 1 767n 0 767.2n
++ 1 767.4n 0 767.6n 1 767.8n 0 768n 1 768.2n 0 768.4n 1 768.6n 0 768.8n 1 769n 0 769.2n 1
++ 769.4n 0 769.6n 1 769.8n 0 770n 1 770.2n 0 770.4n 1 770.6n 0 770.8n 1 771n 0 771.2n 1 771.4n
++ 0 771.6n 1 771.8n 0 772n 1 772.2n 0 772.4n 1 772.6n 0 772.8n 1 773n 0 773.2n 1 773.4n 0
++ 773.6n 1 773.8n 0 774n 1 774.2n 0 774.4n 1 774.6n 0 774.8n 1 775n 0 {period} 0) r=0
 redge edge 0 1meg
 
 * The step and the decision instants are read from these waveforms by

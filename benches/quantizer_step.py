@@ -17,7 +17,7 @@ LATCH_EDGE = 755e-9
 LOW_CYCLES = (1, 3)      # u one DAC level below mid-scale
 HIGH_CYCLE = 2           # u one level above
 COMPARATORS = (2, 1, 0)
-DECISION_LIMIT = 10e-9   # an output still low by then is a failed run, not a slow decision
+DECISION_LIMIT = 20e-9   # dec registers the decision 20 ns after the latch edge; still low then is a failed run
 GRID = 0.01e-9
 
 

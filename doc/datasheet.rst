@@ -114,15 +114,17 @@ Operating conditions
 Results
 -------
 
-Every row of the specification at every corner. The OTA and the capacitor bank are drawn
-and every bench simulates their extracted netlists (Magic, C only); the other cells are
-schematics with estimated wire loads. Model rows come from the behavioural model
+Every row of the specification at every corner. The OTA, the capacitor bank, the switch
+array, the summer, the threshold ladder and the comparator are drawn, and every bench
+simulates their extracted netlists (Magic, C only); the clock buffers and the test
+multiplexer are schematics with estimated wire loads. Model rows come from the behavioural model
 (``model/behaviour.py``) with parameters from block runs on that extracted core at the same
 corner and mismatch sample (``benches/model.py``).
 
-The table comes from one run of ``bash .ci/run`` on a clean clone of commit 1830dc8
-(``signoff run signoff/whasel.toml``, every bench at every corner, SIGNOFF PASS for every configuration). "Transistors" means ngspice on the kit's devices with the OTA and the bank
-extracted and the other cells as schematics; "model" means the behavioural model on
+The table comes from one run of ``bash .ci/run`` on a clean clone of commit @CI@
+(``signoff run signoff/whasel.toml``, every bench at every corner, @VERDICT@).
+"Transistors" means ngspice on the kit's devices with the six drawn cells extracted and
+the clock buffers and test multiplexer as schematics; "model" means the behavioural model on
 parameters from block runs on that same netlist, in the same bench run. The stretch rows
 are missed: power by 1.5 uW, peak SNDR by 2.8 dB. The comparator offsets are given as
 mean -+ 3 sigma.
@@ -307,8 +309,44 @@ mean -+ 3 sigma.
      -
      - OpenROAD flow
 
-The drawn cells alone, from ``signoff run signoff/ota.toml`` and ``signoff run
-signoff/capbank.toml`` in the same CI run (extracted):
+The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six in the
+same CI run (extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 25 35
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+     - DRC, LVS
+   * - ota
+     - @A_ota@
+     - @W_ota@
+     - 0 errors, match
+   * - capbank
+     - @A_capbank@
+     - @W_capbank@
+     - 0 errors, match
+   * - switches
+     - @A_switches@
+     - @W_switches@
+     - 0 errors, match
+   * - summer
+     - @A_summer@
+     - @W_summer@
+     - 0 errors, match
+   * - ladder
+     - @A_ladder@
+     - @W_ladder@
+     - 0 errors, match
+   * - comparator
+     - @A_comparator@
+     - @W_comparator@
+     - 0 errors, match
+
+The wiring capacitance is the sum of the capacitors that the extraction added. Each cell
+holds one row of its own on the extracted cell alone:
 
 .. list-table::
    :header-rows: 1
@@ -356,11 +394,40 @@ signoff/capbank.toml`` in the same CI run (extracted):
      - 0.3142
      - 0.3142
      - 0.3142
+   * - Switch array p-minus-n charge of one cycle, every level at vcm (fC)
+     - <= 1.70
+     - @R_switches_0@
+     - @R_switches_1@
+     - @R_switches_2@
+     - @R_switches_3@
+   * - Summer signal gain g, summer alone
+     - 0.28869 to 0.30042
+     - @R_summer_0@
+     - @R_summer_1@
+     - @R_summer_2@
+     - @R_summer_3@
+   * - Ladder tap step thp - thn (mV)
+     - 172.76 to 176.24
+     - @R_ladder_0@
+     - @R_ladder_1@
+     - @R_ladder_2@
+     - @R_ladder_3@
+   * - Comparator systematic offset, upper connection (mV)
+     - within 4.8
+     - @R_comparator_0@
+     - @R_comparator_1@
+     - @R_comparator_2@
+     - @R_comparator_3@
 
-Both drawn cells pass DRC with no error and match their schematics in LVS. The crossed
-corners (``signoff run signoff/crossed.toml``, same run) give start-up in 1, 4, 5 and 4
-cycles and a quantizer step of 169.8 to 171.3 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low
-and ff_cold.
+Every drawn cell passes DRC with no error and matches its schematic in LVS. The bounds of
+the four newer rows are derived beside them in their configurations: the switches may add a
+tenth of the 18 mV offset error (1.8 mV x 8.82 pF / 9.33), the summer's g must agree with
+the ladder's 0.9 V x 14/72 over 0.6 V within 3 % once the comparators load it (they take up
+to 2 %), one ladder leg more or less moves the step by 1.4 %, and a comparator's systematic
+offset takes what half the 40 mV offset row leaves beside the widest random spread
+(15.2 mV). The crossed corners (``signoff run signoff/crossed.toml``, same run) give
+start-up in @X_startup@ cycles and a quantizer step of @X_step@ mV at ss_cold_bcs,
+ff_hot_wcs, ff_hot_low and ff_cold.
 
 Thermal noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the model adds a seeded noise sequence to w each cycle, sized as
@@ -373,8 +440,8 @@ Plots
 -----
 
 Each plot is made by the command under it. The ones shown were drawn by the same scripts
-from the run folders of the CI run of 1830dc8, except the two layout plots, which are
-unchanged since the OTA and the bank were drawn.
+from the run folders of the CI run of @CI@, and the layout plots by ``make layout-png``
+from the same layout scripts.
 
 .. image:: ntf.png
 
@@ -404,7 +471,16 @@ Power by supply in the 256-cycle run at tt (``make power-plot``).
 
 .. image:: capbank_layout.png
 
-The drawn OTA and capacitor bank (``make layout-png``).
+.. image:: switches_layout.png
+
+.. image:: summer_layout.png
+
+.. image:: ladder_layout.png
+
+.. image:: comparator_layout.png
+
+The drawn OTA, capacitor bank, switch array, summer, ladder and comparator (``make
+layout-png``).
 
 DWA logic
 ---------

@@ -205,6 +205,15 @@ Ladder and summer layout
   either side in seven steps, with the same 0.1 mV last bracket; the kickback then reads
   0.81 mV at ss_cold and 0.80 mV at ff_hot.
 
+- **Quantizer step not measured at ss_hot on the drawn comparator.** The step bench took a
+  comparator output still low 10 ns after the latch edge as a failed run, and at ss_hot the
+  extracted comparators decide in 10.6 to 12.0 ns (8.6 ns at tt, 9.8 ns at ff_hot): the
+  drawn da, db, oa and ob carry more capacitance than their wire loads did, and the 2.4 uA
+  tails integrate it more slowly when hot. The decision only has to stand when dec
+  registers it, 20 ns after the latch edge, so the bench now waits that long, and the deck's
+  latch-edge time points reach 775 ns. The step at ss_hot is 171.35 mV, read until the last
+  comparator has decided (first CI attempt of the drawn quantizer, commit 6e01eca).
+
 Switch array layout
 -------------------
 

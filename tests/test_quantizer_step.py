@@ -15,7 +15,7 @@ def record(signal=(0.17, 0.1), ladder=(0.17, 0.05), delays=None, tap_scale=None,
     delays = delays or {k: {1: 2.5e-9, 2: 2.5e-9, 3: 2.5e-9} for k in qs.COMPARATORS}
     tap_scale = tap_scale or {1: 1.0, 2: 1.0, 3: 1.0}
     coarse = np.arange(0.0, 6.25e-6, 50e-9)
-    fine = np.concatenate([qs.edge(n) + np.arange(-1e-9, 12e-9, 0.02e-9) for n in (1, 2, 3)])
+    fine = np.concatenate([qs.edge(n) + np.arange(-1e-9, 25e-9, 0.02e-9) for n in (1, 2, 3)])
     time = np.unique(np.concatenate([coarse, fine, [6.25e-6]]))
     waves = {"time": time, "supply": np.full(time.size, VDD)}
     y = np.zeros(time.size)
@@ -86,9 +86,17 @@ def test_swapped_cycles_fail():
 
 def test_missing_decision_fails():
     delays = {k: {1: 2e-9, 2: 2e-9, 3: 2e-9} for k in qs.COMPARATORS}
-    delays[1][2] = 20e-9
+    delays[1][2] = 22e-9
     with pytest.raises(ValueError):
         qs.figures(record(delays=delays))
+
+
+def test_slow_decision_before_the_register_edge_counts():
+    delays = {k: {1: 2e-9, 2: 2e-9, 3: 2e-9} for k in qs.COMPARATORS}
+    delays[0][1] = 15e-9
+    result = qs.figures(record(signal=(0.17, 0.0), ladder=(0.18, 0.0), delays=delays))
+    assert result["decision_ns"] == pytest.approx(15.0, abs=0.02)
+    assert result["step_mv"] == pytest.approx(170.0, abs=0.01)
 
 
 def test_outputs_out_of_reset_fail():

@@ -26,15 +26,17 @@ the resonator come from that script.
 
 ## Results
 
-Every transistor figure below is from ngspice on the kit's devices. The OTA and the capacitor
-bank are drawn (`layout/ota.py`, `layout/capbank.py`) and their extracted netlists (Magic, C
-only) run in every bench; the other cells are schematics with estimated wire loads. The model
+Every transistor figure below is from ngspice on the kit's devices. Six cells are drawn, one
+KLayout script each under `layout/`: the OTA, the capacitor bank, the switch array, the
+summer, the threshold ladder and the comparator. Their extracted netlists (Magic, C only)
+run in every bench, the 256-cycle loop and the model's block runs included. The clock
+buffers and the test multiplexer are schematics with estimated wire loads. The model
 rows come from the behavioural model (`model/behaviour.py`), whose parameters the model bench
 (`benches/model.py`) takes from block runs on that same netlist at the same corner and
 mismatch sample: the bank's charge-transfer ratios element by element, the OTA's gain, its
 phase-2 settling and the noise across CI from `.noise`, and the three comparators'
 thresholds through the summer. The table comes from one run of `bash .ci/run` on a clean
-clone of commit 1830dc8, which ended SIGNOFF PASS on all four configurations. The
+clone of commit @CI@, which ended @VERDICT@. The
 datasheet (`doc/datasheet.rst`) has the same table with the drawn cells' own rows, the
 plots and the design notes.
 
@@ -117,22 +119,50 @@ and no row holds them. The figures were read from the runs' waveforms with
 
 ### Drawn core
 
-| cell | area (um2) | wiring capacitance (fF) | DRC, LVS | figures on the extracted cell alone |
+| cell | area (um2) | wiring capacitance (fF) | DRC, LVS | figures on the extracted cell alone, tt, ss_cold, ss_hot, ff_hot |
 |---|---|---|---|---|
-| ota | 24292 | 741 | 0 errors, match | open-loop gain 75.25, 73.30, 71.26, 76.13 dB at tt, ss_cold, ss_hot, ff_hot |
-| capbank | 116364 | 3254 | 0 errors, match | zero term 0.00263, 0.00261, 0.00261, 0.00265; Cf2A/Cf2B - 1 under 5e-9; Cs1/CI 0.6284, Cs2/CI 0.3142 |
+| ota | @A_ota@ | @W_ota@ | 0 errors, match | open-loop gain @F_ota@ dB |
+| capbank | @A_capbank@ | @W_capbank@ | 0 errors, match | zero term @F_capbank@; Cf2A/Cf2B - 1 under 5e-9 |
+| switches | @A_switches@ | @W_switches@ | 0 errors, match | p-minus-n charge of one cycle @F_switches@ fC (row 1.70) |
+| summer | @A_summer@ | @W_summer@ | 0 errors, match | signal gain g @F_summer@ (row 0.28869 to 0.30042) |
+| ladder | @A_ladder@ | @W_ladder@ | 0 errors, match | tap step @F_ladder@ mV (row 172.76 to 176.24) |
+| comparator | @A_comparator@ | @W_comparator@ | 0 errors, match | systematic offset, upper connection, @F_comparator@ mV (row 4.8) |
 
-These come from `signoff run signoff/ota.toml` and `signoff run signoff/capbank.toml` in the CI
-run of d7481fd (extracted); the wiring capacitance is the sum of the capacitors that the
-extraction added in that run. The
-input pair and the first-stage loads of the OTA are drawn as ABBA common centroids, mirrored
-about the OTA's axis. In the bank, Cf2A with Cf2B and Cs2A with Cs2B share one
-common-centroid block, CI and Cf1 are built of the same unit, and dummy columns close the
-array. With the kit's capacitor mismatch, a 30-sample run on the extracted bank at tt spread
-the zero term from 0.00179 to 0.00346 (sigma 12 %), outside the bank's nominal 0.0023 to
-0.0028; the model will carry that spread.
+These come from `signoff run signoff/CELL.toml` in the CI run of @CI@ (extracted); the
+wiring capacitance is the sum of the capacitors that the extraction added in that run.
+
+- OTA: the input pair and the first-stage loads are ABBA common centroids, mirrored about
+  the OTA's axis.
+- Capacitor bank: Cf2A with Cf2B and Cs2A with Cs2B share one common-centroid block, CI and
+  Cf1 are built of the same unit, and dummy columns close the array. With the kit's
+  capacitor mismatch, a 30-sample run on the extracted bank at tt spread the zero term from
+  0.00179 to 0.00346 (sigma 12 %), outside the bank's nominal 0.0023 to 0.0028; the model
+  carries that spread.
+- Switch array: 106 by 242.5 um, to abut the bank's left edge. Every bottom-plate and
+  top-plate switch sits at the height of its port on the bank, on the bank's own layers
+  and pitch, the p side above the axis and the n side its mirror image, so the two sides'
+  parasitics agree within 0.1 fF a pair. The select drivers and the path gating sit at the
+  far edge.
+- Summer: one 135 fF unit (9.44 um). Cu is 8 units, Cw 19 (Cw/Cu = 2.375) and each
+  reservoir 30. Cu and Cw of both sides share one centroid, with dummy columns at both ends
+  and in the middle, and the ten transmission gates are mirrored between the sides. sump
+  and sumn leave on a shielded Metal5 pair that runs 60 um past the array, the route to
+  the comparator row. Each summing node carries 51 to 54 fF besides its capacitors, against
+  the 30 fF that the schematic estimated, because Magic charges each unit's top plate
+  about 1.26 fF to the substrate, which the kit's cap_cmim model leaves out.
+- Ladder: 72 equal rppd legs of 2.8 kohm, 14 of them between thp and thn (175.0 mV), each
+  segment placed about one common centroid with dummy legs at both ends and in the middle.
+  Each tap is decoupled by four units of the bank, and the taps leave on Metal5 tracks
+  along the comparator row.
+- Comparator: one layout for the three instances, 62 by 40 um, its size set by the 56 um
+  reference PMOS. The input pairs and the latch NMOS are two-row cross-coupled quads with
+  dummies, the two halves are mirror images, and da/db and oa/ob run on paired tracks of
+  equal span with vss shields. The wiring first gave 12 mV of systematic offset and a
+  decision memory of 0.2 to 0.4 mV; `doc/failures.rst` has the steps that took both away.
 
 ![OTA layout](doc/ota_layout.png) ![Capacitor bank layout](doc/capbank_layout.png)
+![Switch array layout](doc/switches_layout.png) ![Summer layout](doc/summer_layout.png)
+![Ladder layout](doc/ladder_layout.png) ![Comparator layout](doc/comparator_layout.png)
 
 ### Crossed corners
 
