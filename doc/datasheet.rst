@@ -121,10 +121,11 @@ multiplexer are schematics with estimated wire loads. Model rows come from the b
 (``model/behaviour.py``) with parameters from block runs on that extracted core at the same
 corner and mismatch sample (``benches/model.py``).
 
-The table comes from one run of ``bash .ci/run`` on a clean clone of commit @CI@
-(``signoff run signoff/whasel.toml``, every bench at every corner, @VERDICT@).
-"Transistors" means ngspice on the kit's devices with the six drawn cells extracted and
-the clock buffers and test multiplexer as schematics; "model" means the behavioural model on
+The table comes from one run of ``bash .ci/run`` on a clean clone of commit 1830dc8
+(``signoff run signoff/whasel.toml``, every bench at every corner, SIGNOFF PASS for every
+configuration of that time), when only the OTA and the bank were drawn. "Transistors"
+means ngspice on the kit's devices with the OTA and the bank extracted and the other cells
+as schematics; "model" means the behavioural model on
 parameters from block runs on that same netlist, in the same bench run. The stretch rows
 are missed: power by 1.5 uW, peak SNDR by 2.8 dB. The comparator offsets are given as
 mean -+ 3 sigma.
@@ -309,8 +310,121 @@ mean -+ 3 sigma.
      -
      - OpenROAD flow
 
-The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six in the
-same CI run (extracted):
+On the drawn core
+~~~~~~~~~~~~~~~~~
+
+With the switch array, summer, ladder and comparator drawn as well, the CI run of commit
+6e01eca ran every bench on the six extracted cells. Its loop was stopped at every corner by
+the bench's 90-minute time-out at about 88 % of the run, so the loop rows have no figure on
+the drawn core yet, and the time-out is now 150 minutes. The quantizer row comes from
+``signoff sim signoff/whasel.toml quantizer`` at each corner on commit f40ef33, whose step
+bench waits for the decisions until dec registers them (the extracted comparators take up
+to 12.0 ns at ss_hot); every other figure comes from the CI run of 6e01eca. Empty cells are
+corners that the row does not run or that run had not reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - OTA DC gain, test mux off and on (dB)
+     - >= 60
+     - 75.0
+     - 73.1
+     - 71.0
+     - 75.7
+   * - OTA phase margin, worst phase and test-mux state (deg)
+     - >= 60
+     - 79.3
+     - 92.5
+     - 84.2
+     - 71.6
+   * - OTA common-mode phase margin (deg)
+     - >= 45
+     - 94.0
+     - 106.6
+     - 97.9
+     - 86.3
+   * - OTA input offset, mean -+ 3 sigma of 30 samples (mV)
+     - within 6 (own row)
+     - -1.24 to 1.22
+     -
+     - -1.23 to 1.21
+     -
+   * - Converter offset error, mean -+ 3 sigma of 30 samples (mV)
+     - within 18 (own row)
+     - -11.6 to 11.4
+     -
+     - -11.5 to 11.3
+     -
+   * - Start-up to output CM within 30 mV (cycles)
+     - <= 32
+     - 4
+     - 1
+     - 4
+     - 4
+   * - Quantizer step, smallest until the comparators decide (mV)
+     - >= 160
+     - 170.1
+     - 170.9
+     - 171.4
+     - 169.4
+   * - Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV)
+     - within 40
+     -
+     - -11.6 to 12.3
+     -
+     -
+   * - Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV)
+     - within 40 (own rows)
+     -
+     - -11.7 to 10.1; -10.4 to 13.9
+     -
+     -
+   * - Comparator threshold shift with the others' decision timing (mV)
+     - <= 2 (own row)
+     - 0.70
+     - 0.81
+     -
+     -
+   * - Peak SNDR with DWA, worst of 8 mismatch samples (dB)
+     - >= 66 (stretch 72)
+     - 69.74
+     - 70.38
+     - 69.44
+     - 69.25
+   * - Peak SNDR with DWA off, worst of 8 samples (dB)
+     - none
+     - 67.79
+     - 67.54
+     - 67.48
+     - 67.30
+   * - Gain error, largest of 8 samples (dB)
+     - within 0.1 (own row)
+     - 0.0006
+     - 0.0008
+     - 0.0009
+     - 0.0005
+   * - In-band thermal noise, no mismatch (dBFS)
+     - none
+     -
+     -
+     -
+     -
+   * - NTF zero, no mismatch (kHz)
+     - 5.40 to 6.16 (own row)
+     -
+     -
+     -
+     -
+
+The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six on
+commit f40ef33 (extracted):
 
 .. list-table::
    :header-rows: 1
@@ -321,28 +435,28 @@ same CI run (extracted):
      - Wiring capacitance (fF)
      - DRC, LVS
    * - ota
-     - @A_ota@
-     - @W_ota@
+     - 24292
+     - 741
      - 0 errors, match
    * - capbank
-     - @A_capbank@
-     - @W_capbank@
+     - 116364
+     - 3254
      - 0 errors, match
    * - switches
-     - @A_switches@
-     - @W_switches@
+     - 25742
+     - 1689
      - 0 errors, match
    * - summer
-     - @A_summer@
-     - @W_summer@
+     - 43882
+     - 641
      - 0 errors, match
    * - ladder
-     - @A_ladder@
-     - @W_ladder@
+     - 10620
+     - 294
      - 0 errors, match
    * - comparator
-     - @A_comparator@
-     - @W_comparator@
+     - 2491
+     - 221
      - 0 errors, match
 
 The wiring capacitance is the sum of the capacitors that the extraction added. Each cell
@@ -396,28 +510,28 @@ holds one row of its own on the extracted cell alone:
      - 0.3142
    * - Switch array p-minus-n charge of one cycle, every level at vcm (fC)
      - <= 1.70
-     - @R_switches_0@
-     - @R_switches_1@
-     - @R_switches_2@
-     - @R_switches_3@
+     - 0.0010
+     - 0.0009
+     - 0.0004
+     - 0.0064
    * - Summer signal gain g, summer alone
      - 0.28869 to 0.30042
-     - @R_summer_0@
-     - @R_summer_1@
-     - @R_summer_2@
-     - @R_summer_3@
+     - 0.29119
+     - 0.29163
+     - 0.29162
+     - 0.29066
    * - Ladder tap step thp - thn (mV)
      - 172.76 to 176.24
-     - @R_ladder_0@
-     - @R_ladder_1@
-     - @R_ladder_2@
-     - @R_ladder_3@
+     - 174.65
+     - 174.68
+     - 174.68
+     - 174.62
    * - Comparator systematic offset, upper connection (mV)
      - within 4.8
-     - @R_comparator_0@
-     - @R_comparator_1@
-     - @R_comparator_2@
-     - @R_comparator_3@
+     - 0.30
+     - 0.50
+     - 0.70
+     - 0.10
 
 Every drawn cell passes DRC with no error and matches its schematic in LVS. The bounds of
 the four newer rows are derived beside them in their configurations: the switches may add a
@@ -425,9 +539,10 @@ tenth of the 18 mV offset error (1.8 mV x 8.82 pF / 9.33), the summer's g must a
 the ladder's 0.9 V x 14/72 over 0.6 V within 3 % once the comparators load it (they take up
 to 2 %), one ladder leg more or less moves the step by 1.4 %, and a comparator's systematic
 offset takes what half the 40 mV offset row leaves beside the widest random spread
-(15.2 mV). The crossed corners (``signoff run signoff/crossed.toml``, same run) give
-start-up in @X_startup@ cycles and a quantizer step of @X_step@ mV at ss_cold_bcs,
-ff_hot_wcs, ff_hot_low and ff_cold.
+(15.2 mV). On the drawn core the crossed corners (``signoff sim signoff/crossed.toml
+quantizer``, commit f40ef33) give a quantizer step of 169.4, 170.9, 169.7 and 169.1 mV at
+ss_cold_bcs, ff_hot_wcs, ff_hot_low and ff_cold. The crossed start-up was last run in the
+CI run of 1830dc8, before these cells were drawn: 1, 4, 5 and 4 cycles.
 
 Thermal noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the model adds a seeded noise sequence to w each cycle, sized as
@@ -440,8 +555,8 @@ Plots
 -----
 
 Each plot is made by the command under it. The ones shown were drawn by the same scripts
-from the run folders of the CI run of @CI@, and the layout plots by ``make layout-png``
-from the same layout scripts.
+from the run folders of the CI run of 1830dc8, and the layout plots by ``make layout-png``
+from the present layout scripts.
 
 .. image:: ntf.png
 

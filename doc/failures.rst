@@ -214,6 +214,13 @@ Ladder and summer layout
   latch-edge time points reach 775 ns. The step at ss_hot is 171.35 mV, read until the last
   comparator has decided (first CI attempt of the drawn quantizer, commit 6e01eca).
 
+- **Loop time-out on the drawn core.** In the first CI run with the four cells drawn
+  (commit 6e01eca) every corner of the 256-cycle loop was stopped by the bench's 90-minute
+  time-out at about 88 % of its 414 us, after about 78 CPU-minutes; on the schematics the tt
+  loop took 69.5 CPU-minutes for all of it. The extracted cells bring about 3,500 capacitors
+  to the loop, where their schematics carried 89 wire loads. The time-out is now 150
+  minutes, and the loop's CPU stays on the pending list.
+
 Switch array layout
 -------------------
 

@@ -35,8 +35,11 @@ rows come from the behavioural model (`model/behaviour.py`), whose parameters th
 (`benches/model.py`) takes from block runs on that same netlist at the same corner and
 mismatch sample: the bank's charge-transfer ratios element by element, the OTA's gain, its
 phase-2 settling and the noise across CI from `.noise`, and the three comparators'
-thresholds through the summer. The table comes from one run of `bash .ci/run` on a clean
-clone of commit @CI@, which ended @VERDICT@. The
+thresholds through the summer. The table below comes from one run of `bash .ci/run` on a
+clean clone of commit 1830dc8, which ended SIGNOFF PASS on all four configurations of that
+time, when only the OTA and the bank were drawn and the other cells ran as schematics with
+their estimated wire loads. The figures on the whole drawn core are in the section "On the
+drawn core" below the table; its loop rows are not yet measured. The
 datasheet (`doc/datasheet.rst`) has the same table with the drawn cells' own rows, the
 plots and the design notes.
 
@@ -117,18 +120,56 @@ offsets (sigma 4.8 mV), because it measures against the ideal taps. These runs a
 and no row holds them. The figures were read from the runs' waveforms with
 `benches/measure.py`.
 
+### On the drawn core
+
+With the switch array, summer, ladder and comparator drawn as well, the CI run of commit
+6e01eca ran every bench of `signoff/whasel.toml` on the six extracted cells. Its loop was
+stopped at every corner by the bench's 90-minute time-out, at about 88 % of the run, so the
+loop rows (shaped error, swing, overload, decisions, power, model agreement and one-cycle
+error) have no figure on the drawn core yet; the time-out is now 150 minutes. Its
+quantizer step bench gave up at ss_hot, where the extracted comparators decide 10.6 to
+12.0 ns after the latch edge, and now waits for the decisions until dec registers them
+20 ns after it. The quantizer row below comes from `signoff sim signoff/whasel.toml
+quantizer --corner CORNER` on commit f40ef33, every other figure from the CI run of 6e01eca.
+Empty cells are corners that the row does not run or that run had not reached.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA DC gain, test mux off and on (dB) | >= 60 | 75.0 | 73.1 | 71.0 | 75.7 |
+| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 79.3 | 92.5 | 84.2 | 71.6 |
+| OTA common-mode phase margin (deg) | >= 45 | 94.0 | 106.6 | 97.9 | 86.3 |
+| OTA input offset, mean -+ 3 sigma of 30 samples (mV) | within 6 (own row) | -1.24 to 1.22 |  | -1.23 to 1.21 |  |
+| Converter offset error, mean -+ 3 sigma of 30 samples (mV) | within 18 (own row) | -11.6 to 11.4 |  | -11.5 to 11.3 |  |
+| Start-up to output CM within 30 mV (cycles) | <= 32 | 4 | 1 | 4 | 4 |
+| Quantizer step, smallest until the comparators decide (mV) | >= 160 | 170.1 | 170.9 | 171.4 | 169.4 |
+| Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV) | within 40 |  | -11.6 to 12.3 |  |  |
+| Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV) | within 40 (own rows) |  | -11.7 to 10.1; -10.4 to 13.9 |  |  |
+| Comparator threshold shift with the others' decision timing (mV) | <= 2 (own row) | 0.70 | 0.81 |  |  |
+| Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 69.74 | 70.38 | 69.44 | 69.25 |
+| Peak SNDR with DWA off, worst of 8 samples (dB) | none | 67.79 | 67.54 | 67.48 | 67.30 |
+| Gain error, largest of 8 samples (dB) | within 0.1 (own row) | 0.0006 | 0.0008 | 0.0009 | 0.0005 |
+| In-band thermal noise, no mismatch (dBFS) | none |  |  |  |  |
+| NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) |  |  |  |  |
+
+Every row with a figure holds. Against the schematic cells, the comparator offsets are
+narrower (middle -11.6 to 12.3 mV against -15.0 to 15.2 mV), the kickback grew from 0.20 to
+0.81 mV at ss_cold, the quantizer step lost up to 1.4 mV (169.4 mV at ff_hot, 5.9 % above
+the row), and the worst peak SNDR moved by -0.26 to +0.28 dB. The crossed corners on the
+drawn core (`signoff sim signoff/crossed.toml quantizer`, commit f40ef33) give a quantizer
+step of 169.4, 170.9, 169.7 and 169.1 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low and ff_cold.
+
 ### Drawn core
 
 | cell | area (um2) | wiring capacitance (fF) | DRC, LVS | figures on the extracted cell alone, tt, ss_cold, ss_hot, ff_hot |
 |---|---|---|---|---|
-| ota | @A_ota@ | @W_ota@ | 0 errors, match | open-loop gain @F_ota@ dB |
-| capbank | @A_capbank@ | @W_capbank@ | 0 errors, match | zero term @F_capbank@; Cf2A/Cf2B - 1 under 5e-9 |
-| switches | @A_switches@ | @W_switches@ | 0 errors, match | p-minus-n charge of one cycle @F_switches@ fC (row 1.70) |
-| summer | @A_summer@ | @W_summer@ | 0 errors, match | signal gain g @F_summer@ (row 0.28869 to 0.30042) |
-| ladder | @A_ladder@ | @W_ladder@ | 0 errors, match | tap step @F_ladder@ mV (row 172.76 to 176.24) |
-| comparator | @A_comparator@ | @W_comparator@ | 0 errors, match | systematic offset, upper connection, @F_comparator@ mV (row 4.8) |
+| ota | 24292 | 741 | 0 errors, match | open-loop gain 75.25, 73.30, 71.26, 76.13 dB |
+| capbank | 116364 | 3254 | 0 errors, match | zero term 0.00263, 0.00261, 0.00261, 0.00265; Cf2A/Cf2B - 1 under 5e-9 |
+| switches | 25742 | 1689 | 0 errors, match | p-minus-n charge of one cycle 0.0010, 0.0009, 0.0004, 0.0064 fC (row 1.70) |
+| summer | 43882 | 641 | 0 errors, match | signal gain g 0.29119, 0.29163, 0.29162, 0.29066 (row 0.28869 to 0.30042) |
+| ladder | 10620 | 294 | 0 errors, match | tap step 174.65, 174.68, 174.68, 174.62 mV (row 172.76 to 176.24) |
+| comparator | 2491 | 221 | 0 errors, match | systematic offset, upper connection, 0.30, 0.50, 0.70, 0.10 mV (row 4.8) |
 
-These come from `signoff run signoff/CELL.toml` in the CI run of @CI@ (extracted); the
+These come from `signoff run signoff/CELL.toml` for each cell on commit f40ef33 (extracted); the
 wiring capacitance is the sum of the capacitors that the extraction added in that run.
 
 - OTA: the input pair and the first-stage loads are ABBA common centroids, mirrored about
@@ -192,12 +233,22 @@ The plot is made by `make loop` (`benches/plot_loop.py`) from the tt run: the ra
 differential OTA output against the 0.35 V limit, and the DAC level of each decision
 against the -6 dBFS, 5 kHz input.
 
-The 256-cycle loop took 54 to 61 minutes a corner in the CI run of 1830dc8 (one thread
-each, with other runs sharing the 8 cores), against a budget of 30 CPU-minutes. The whole CI
-run took 88 minutes and 501 CPU-minutes, against an aim of 200 CPU-minutes. A profile
-of the tt loop and the cuts tried are in `doc/failures.rst`: 84.6 % of the time goes to
-device loading, and no cut saved more than 2 % within the 0.5 mV allowed on the OTA output.
-The row loop-cpu of `signoff/pending` holds these figures.
+On the schematic quantizer and switch array the 256-cycle loop took 54 to 61 minutes a
+corner in the CI run of 1830dc8 (one thread each, with other runs sharing the 8 cores), and
+a tt loop took 69.5 CPU-minutes on this machine while other runs shared it (`signoff sim`,
+commit 419efc0: 482,836 iterations over 110,609 time points). With those cells extracted,
+every corner had used about 78 CPU-minutes for 88 % of its 414 us when the 90-minute
+time-out stopped it in the CI run of 6e01eca, which puts a whole run near 90 CPU-minutes:
+about 30 % more, where each drawn cell may add at most 10 %. The extracted cells bring
+about 3,500 capacitors to the loop where their schematics carried 89 wire loads: 2,121 in
+the switch array, 742 in the ladder, whose 72 rppd bodies each become a node of their own,
+174 in each comparator and 114 in the summer, whose plates are now 201 cap_cmim units
+instead of 10. No cut of the extracted netlists has been tried yet. The budget is 30
+CPU-minutes a corner and 200 CPU-minutes for the whole CI run, which took 501 in the run of
+1830dc8. A profile of the schematic loop and the cuts tried on it are in
+`doc/failures.rst`: 84.6 % of the time goes to device loading, and no cut saved more than
+2 % within the 0.5 mV allowed on the OTA output. The row loop-cpu of `signoff/pending` holds
+these figures.
 
 ## Running it
 
