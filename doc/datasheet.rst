@@ -391,7 +391,7 @@ corners that the row does not run or that run had not reached.
      - 0.70
      - 0.81
      -
-     -
+     - 0.80
    * - Peak SNDR with DWA, worst of 8 mismatch samples (dB)
      - >= 66 (stretch 72)
      - 69.74
@@ -412,16 +412,16 @@ corners that the row does not run or that run had not reached.
      - 0.0005
    * - In-band thermal noise, no mismatch (dBFS)
      - none
-     -
-     -
-     -
-     -
+     - -75.1
+     - -76.5
+     - -74.9
+     - -73.8
    * - NTF zero, no mismatch (kHz)
      - 5.40 to 6.16 (own row)
-     -
-     -
-     -
-     -
+     - 5.72
+     - 5.81
+     - 5.97
+     - 5.70
 
 The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six on
 commit f40ef33 (extracted):

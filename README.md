@@ -147,12 +147,12 @@ Empty cells are corners that the row does not run or that run had not reached.
 | Quantizer step, smallest until the comparators decide (mV) | >= 160 | 170.1 | 170.9 | 171.4 | 169.4 |
 | Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV) | within 40 |  | -11.6 to 12.3 |  |  |
 | Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV) | within 40 (own rows) |  | -11.7 to 10.1; -10.4 to 13.9 |  |  |
-| Comparator threshold shift with the others' decision timing (mV) | <= 2 (own row) | 0.70 | 0.81 |  |  |
+| Comparator threshold shift with the others' decision timing (mV) | <= 2 (own row) | 0.70 | 0.81 |  | 0.80 |
 | Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 69.74 | 70.38 | 69.44 | 69.25 |
 | Peak SNDR with DWA off, worst of 8 samples (dB) | none | 67.79 | 67.54 | 67.48 | 67.30 |
 | Gain error, largest of 8 samples (dB) | within 0.1 (own row) | 0.0006 | 0.0008 | 0.0009 | 0.0005 |
-| In-band thermal noise, no mismatch (dBFS) | none |  |  |  |  |
-| NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) |  |  |  |  |
+| In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.9 | -73.8 |
+| NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) | 5.72 | 5.81 | 5.97 | 5.70 |
 
 Every row with a figure holds. Against the schematic cells, the comparator offsets are
 narrower (middle -11.6 to 12.3 mV against -15.0 to 15.2 mV), the kickback grew from 0.20 to
