@@ -320,7 +320,9 @@ the drawn core yet, and the time-out is now 150 minutes. The quantizer row comes
 ``signoff sim signoff/whasel.toml quantizer`` at each corner on commit f40ef33, whose step
 bench waits for the decisions until dec registers them (the extracted comparators take up
 to 12.0 ns at ss_hot); every other figure comes from the CI run of 6e01eca. Empty cells are
-corners that the row does not run or that run had not reached.
+corners that the row does not run or that run had not reached; at ss_hot the kickback
+bench stopped on an unresolved trial next to the threshold, and that row is on the pending
+list.
 
 .. list-table::
    :header-rows: 1

@@ -221,6 +221,14 @@ Ladder and summer layout
   to the loop, where their schematics carried 89 wire loads. The time-out is now 150
   minutes, and the loop's CPU stays on the pending list.
 
+- **Kickback bench unresolved at ss_hot on the drawn comparators.** In the CI run of
+  6e01eca the bisection of the upper comparator with the other two latching late reached a
+  trial 0.01 mV of y from its threshold, whose decision stood at 0.32 V of 1.08 V when it
+  was read 19 ns after the latch edge, and two neighbouring trials sampled y in the wrong
+  order at the 10 uV level. The bench stopped, and the row stands on the pending list with
+  the other corners' 0.70, 0.81 and 0.80 mV. Ordering the trials by u and reading the
+  decision when dec registers it are the repairs to try.
+
 Switch array layout
 -------------------
 

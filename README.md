@@ -134,7 +134,7 @@ quantizer step bench gave up at ss_hot, where the extracted comparators decide 1
 12.0 ns after the latch edge, and now waits for the decisions until dec registers them
 20 ns after it. The quantizer row below comes from `signoff sim signoff/whasel.toml
 quantizer --corner CORNER` on commit f40ef33, every other figure from the CI run of 6e01eca.
-Empty cells are corners that the row does not run or that run had not reached.
+Empty cells are corners that the row does not run or that run had not reached; at ss_hot the kickback bench stopped on an unresolved trial next to the threshold, and that row is on the pending list.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
