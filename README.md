@@ -88,7 +88,7 @@ more on the summing nodes (0.28 Cu, the fraction that the former 100 fF was of t
 took the quantizer step to 158.6 to 159.2 mV, a shared DWA pointer gave 1289 failures in the
 logic bench, and a swapped unit in the bank's layout failed LVS. With the summer drawn, the route fault
 adds its 300 fF as a capacitor from each summing node in the schematic and the layout alike;
-`signoff sim` runs of it with the summer extracted gave a step of 158.06 mV at tt and
+`signoff sim` runs of it on commit 774acd0 with the summer extracted gave a step of 158.06 mV at tt and
 158.53 mV at ss_hot, the other cells then still schematics.
 
 The loop runs trapezoidal at trtol 4. The comparators have crossed input pairs over mirrored
