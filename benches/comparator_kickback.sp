@@ -88,8 +88,10 @@ let nominal[2] = 0.6
 * u is bisected seven times over 44.8 mV around the nominal threshold, so the last bracket is
 * 0.1 mV of y. The outer taps stand 175.0 mV apart while the loaded summer gives 0.6 V of u
 * about 172.7 mV of y, so the outer thresholds sit 2 to 3 mV of y from nominal, and a
-* threshold more than 6.4 mV of y from nominal is never bracketed and fails the bench. Each trial prints y = sump - sumn at 754 ns of the second cycle and the
-* decision, read at 774 ns before a late latch edge.
+* threshold more than 6.4 mV of y from nominal is never bracketed and fails the bench.
+* Each trial prints u, y = sump - sumn at 754 ns of the second cycle and the decision, read
+* at 774 ns, before the late latch edge and the dec edge at 775 ns that registers it. The
+* threshold is bracketed in u and carried to y along the summer's line (thresholds.py).
 let case = 0
 while case lt 6
   let k = case % 3

@@ -56,18 +56,45 @@ def bisection_threshold(samples, decisions):
     return 0.5 * (low + high)
 
 
+def summer_line(inputs, outputs):
+    """Least-squares line y = offset + gain * u through one case's trials. The summing node
+    is sampled 1 ns before the latch edge, where the solver's step leaves it 10 to 20 uV
+    from a straight line, so y of two trials 0.35 mV of u apart need not keep their order."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.shape != outputs.shape or np.unique(inputs).size < 2:
+        raise ValueError("need two distinct inputs to draw the summer's line")
+    gain, offset = np.polyfit(inputs, outputs, 1)
+    return offset, gain
+
+
 def kickback(trials, vdd, cases=6):
     """Thresholds of the three comparators with all latching together (cases 0 to 2) and with
-    the other two late (cases 3 to 5), their shifts and the largest shift in magnitude."""
+    the other two late (cases 3 to 5), their shifts and the largest shift in magnitude.
+
+    Each threshold is bracketed in u, the input the bisection sets, and carried to y, the
+    comparator input, along the summer's line through that case's trials. A decision is
+    resolved when |dq| reaches half the supply at the read instant. A trial that has not is
+    taken to sit on the threshold: it is left out of the bracket and must lie inside it,
+    so that a comparator slow away from its threshold still fails the bench."""
     thresholds = []
     for case in range(cases):
-        rows = [(y, dq) for number, _, y, dq in trials if number == case]
+        rows = [(u, y, dq) for number, u, y, dq in trials if number == case]
         if not rows:
             raise ValueError(f"no trial of case {case}")
-        y, dq = np.array(rows).T
-        if np.any(np.abs(dq) < 0.5 * vdd):
-            raise ValueError(f"case {case}: a decision had not resolved when it was read")
-        thresholds.append(bisection_threshold(y, dq > 0))
+        u, y, dq = np.array(rows).T
+        resolved = np.abs(dq) >= 0.5 * vdd
+        if not resolved.any():
+            raise ValueError(f"case {case}: no decision had resolved when it was read")
+        u_resolved, high = u[resolved], dq[resolved] > 0
+        level = bisection_threshold(u_resolved, high)
+        below, above = u_resolved[~high].max(), u_resolved[high].min()
+        slow = u[~resolved]
+        if np.any((slow <= below) | (slow >= above)):
+            raise ValueError(f"case {case}: a decision had not resolved when it was read, "
+                             "outside the bracket of the threshold")
+        offset, gain = summer_line(u, y)
+        thresholds.append(offset + gain * level)
     half = cases // 2
     shifts = [thresholds[half + k] - thresholds[k] for k in range(half)]
     return thresholds[:half], shifts, max(abs(shift) for shift in shifts)

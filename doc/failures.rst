@@ -226,8 +226,14 @@ Ladder and summer layout
   trial 0.01 mV of y from its threshold, whose decision stood at 0.32 V of 1.08 V when it
   was read 19 ns after the latch edge, and two neighbouring trials sampled y in the wrong
   order at the 10 uV level. The bench stopped, and the row stands on the pending list with
-  the other corners' 0.70, 0.81 and 0.80 mV. Ordering the trials by u and reading the
-  decision when dec registers it are the repairs to try.
+  the other corners' 0.70, 0.81 and 0.80 mV. Fix: each threshold is now bracketed in u,
+  the input the bisection sets and which rises monotonically, and carried to y along the
+  least-squares line of y on u through that case's trials; a trial not resolved at the
+  read instant, 1 ns before dec registers it, is taken to sit on the threshold, is left out
+  of the bracket and must lie inside it, so that a comparator slow away from its
+  threshold still fails the bench. ``signoff sim signoff/whasel.toml comparator_kickback
+  --corner ss_hot`` then gave 0.53 mV, and the same reading of the CI run's trials at tt,
+  ss_cold and ff_hot 0.70, 0.78 and 0.80 mV.
 
 Switch array layout
 -------------------

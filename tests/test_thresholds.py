@@ -101,3 +101,46 @@ def test_kickback_fails_on_a_missing_case_or_an_unresolved_decision():
     unresolved = [(case, u, y, 0.3 if dq > 0 else dq) for case, u, y, dq in trials]
     with pytest.raises(ValueError):
         thresholds.kickback(unresolved, 1.2)
+
+
+def test_summer_line_recovers_gain_and_offset():
+    u = np.array([0.60, 0.6112, 0.6056, 0.6084])
+    offset, gain = thresholds.summer_line(u, 0.0012 + 0.2876 * u)
+    assert gain == pytest.approx(0.2876, rel=1e-9)
+    assert offset == pytest.approx(0.0012, abs=1e-12)
+    with pytest.raises(ValueError):
+        thresholds.summer_line([0.6, 0.6], [0.17, 0.17])
+
+
+def test_kickback_takes_an_unresolved_trial_inside_the_bracket_as_on_the_threshold():
+    trials = trials_for([-0.1718, 0.0, 0.1718, -0.1718, 0.0, 0.1730])
+    level = 0.1730
+    trials.append((5, level / 0.285, level, -0.32))
+    levels, shifts, worst = thresholds.kickback(trials, 1.08)
+    assert shifts[2] == pytest.approx(0.0012, abs=1e-9)
+    assert worst == pytest.approx(0.0012, abs=1e-9)
+
+
+def test_kickback_fails_on_an_unresolved_trial_outside_the_bracket():
+    trials = trials_for([-0.1718, 0.0, 0.1718, -0.1718, 0.0, 0.1730])
+    trials.append((5, (0.1730 + 0.005) / 0.285, 0.1780, 0.32))
+    with pytest.raises(ValueError):
+        thresholds.kickback(trials, 1.08)
+
+
+def test_kickback_brackets_in_u_when_sampled_y_is_out_of_order():
+    # The two trials next to each threshold lie 10 uV of y either side of it, and their
+    # sampled y is 15 uV off the summer's line towards the other side, so that the highest
+    # low decision has a higher y than the lowest high one.
+    levels = [-0.1718, 0.0, 0.1718, -0.1740, 0.0, 0.1698]
+    trials = []
+    for case, level in enumerate(levels):
+        for dy, noise in ((-0.01, 0.0), (0.01, 0.0), (-1e-5, 15e-6), (1e-5, -15e-6)):
+            u = (level + dy) / 0.285
+            trials.append((case, u, 0.285 * u + noise, 1.08 if dy > 0 else -1.08))
+    with pytest.raises(ValueError):
+        thresholds.bisection_threshold([t[2] for t in trials[:4]], [t[3] > 0 for t in trials[:4]])
+    together, shifts, worst = thresholds.kickback(trials, 1.08)
+    assert together == pytest.approx(levels[:3], abs=2e-6)
+    assert shifts == pytest.approx([-0.0022, 0.0, -0.0020], abs=2e-6)
+    assert worst == pytest.approx(0.0022, abs=2e-6)
