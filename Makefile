@@ -54,7 +54,11 @@ loop-mismatch: layout
 dwa:
 	$(PYTHON) benches/dwa.py
 
-# GDS of the drawn cells into build/gds, and the layout plots in doc/
+DRAWN := ota capbank ladder summer switches comparator
+
+# GDS of the drawn cells into build/gds; then each cell's Magic netlist from its own
+# configuration into build/extracted, and the reduced netlist that the modulator's
+# configurations simulate into build/reduced (layout/reduce.py says what it reduces)
 layout:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds
 	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds
@@ -62,6 +66,11 @@ layout:
 	$(PYTHON_EXE) layout/summer.py build/gds/summer.gds
 	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds
 	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds
+	mkdir -p build/reduced
+	set -e; for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell; \
+		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice; \
+	done
 
 layout-png:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png

@@ -116,7 +116,11 @@ Results
 
 Every row of the specification at every corner. The OTA, the capacitor bank, the switch
 array, the summer, the threshold ladder and the comparator are drawn, and every bench
-simulates their extracted netlists (Magic, C only); the clock buffers and the test
+simulates their extracted netlists (Magic, C only), reduced by ``layout/reduce.py``:
+dummies dropped, parallel devices of equal parameters written once with m, and couplings
+under 100 aF moved to ground at both nets; each cell's own configuration simulates Magic's
+netlist unreduced. On 30-cycle loops at tt the reduced netlists cost 4.3 % more CPU than
+the schematics of the quantizer and switch array, Magic's 27 % more (README); the clock buffers and the test
 multiplexer are schematics with estimated wire loads. Model rows come from the behavioural model
 (``model/behaviour.py``) with parameters from block runs on that extracted core at the same
 corner and mismatch sample (``benches/model.py``).

@@ -221,6 +221,29 @@ Ladder and summer layout
   to the loop, where their schematics carried 89 wire loads. The time-out is now 150
   minutes, and the loop's CPU stays on the pending list.
 
+- **Loop CPU on the extracted cells.** Loops of 30 cycles at tt (the CI deck of 6e01eca
+  cut to 9 reset and 21 running cycles, one thread each, four to six at a time on this
+  machine) put the cost of Magic's netlists at 27 % over the schematics (466.8 against
+  367.2 s). Swapping one cell at a time back to its schematic saved 40 s for the switch
+  array, 32 s for the comparator, 16 s for the ladder and 5 s for the summer: the switch
+  array has the schematic's 240 devices but 2,121 couplings, and each comparator's matched
+  halves and four dummies are separate devices. ngspice's rusage gave 20.1 s of LU solve
+  against 10.3 and about 117 s outside load and solve against 58, besides 28 s more
+  loading. Attempts, each compared within its batch with the decisions and the sampled
+  OTA output of the unreduced run:
+
+  - the dummies dropped alone: 465.6 s, no saving;
+  - couplings under 50 aF dropped: 429.1 s, 17 % over the schematics, OTA output within
+    0.37 mV, no decision moved;
+  - couplings under 100 aF dropped, dummies dropped and parallel devices merged, with
+    their ad and as taken from the first: 362.7 s, level with the schematics, OTA output
+    within 0.23 mV;
+  - kept (``layout/reduce.py``): dummies dropped, only parallel devices with equal
+    parameters merged, with m, and couplings under 100 aF moved to ground at both nets
+    rather than dropped: 407.6 s against 390.8 s for the schematics with the OTA and bank
+    reduced the same way, 4.3 % more, OTA output within 0.13 mV and no decision moved; the
+    same with 50 aF took 8.7 % more.
+
 - **Kickback bench unresolved at ss_hot on the drawn comparators.** In the CI run of
   6e01eca the bisection of the upper comparator with the other two latching late reached a
   trial 0.01 mV of y from its threshold, whose decision stood at 0.32 V of 1.08 V when it

@@ -28,8 +28,10 @@ the resonator come from that script.
 
 Every transistor figure below is from ngspice on the kit's devices. Six cells are drawn, one
 KLayout script each under `layout/`: the OTA, the capacitor bank, the switch array, the
-summer, the threshold ladder and the comparator. Their extracted netlists (Magic, C only)
-run in every bench, the 256-cycle loop and the model's block runs included. The clock
+summer, the threshold ladder and the comparator. Their extracted netlists (Magic, C only,
+reduced by `layout/reduce.py` as described under the loop's CPU below) run in every bench
+of `signoff/whasel.toml` and `signoff/crossed.toml`, the 256-cycle loop and the model's
+block runs included; each cell's own configuration simulates Magic's netlist unreduced. The clock
 buffers and the test multiplexer are schematics with estimated wire loads. The model
 rows come from the behavioural model (`model/behaviour.py`), whose parameters the model bench
 (`benches/model.py`) takes from block runs on that same netlist at the same corner and
@@ -239,19 +241,43 @@ against the -6 dBFS, 5 kHz input.
 On the schematic quantizer and switch array the 256-cycle loop took 54 to 61 minutes a
 corner in the CI run of 1830dc8 (one thread each, with other runs sharing the 8 cores), and
 a tt loop took 69.5 CPU-minutes on this machine while other runs shared it (`signoff sim`,
-commit 419efc0: 482,836 iterations over 110,609 time points). With those cells extracted,
-every corner had used about 78 CPU-minutes for 88 % of its 414 us when the 90-minute
-time-out stopped it in the CI run of 6e01eca, which puts a whole run near 90 CPU-minutes:
-about 30 % more, where each drawn cell may add at most 10 %. The extracted cells bring
-about 3,500 capacitors to the loop where their schematics carried 89 wire loads: 2,121 in
-the switch array, 742 in the ladder, whose 72 rppd bodies each become a node of their own,
-174 in each comparator and 114 in the summer, whose plates are now 201 cap_cmim units
-instead of 10. No cut of the extracted netlists has been tried yet. The budget is 30
-CPU-minutes a corner and 200 CPU-minutes for the whole CI run, which took 501 in the run of
-1830dc8. A profile of the schematic loop and the cuts tried on it are in
-`doc/failures.rst`: 84.6 % of the time goes to device loading, and no cut saved more than
-2 % within the 0.5 mV allowed on the OTA output. The row loop-cpu of `signoff/pending` holds
-these figures.
+commit 419efc0: 482,836 iterations over 110,609 time points). With those cells extracted as
+Magic writes them, every corner had used about 78 CPU-minutes for 88 % of its 414 us when
+the 90-minute time-out stopped it in the CI run of 6e01eca: about 30 % more, where each
+drawn cell may add at most 10 %. The extracted cells bring about 3,500 capacitors to the
+loop: 2,121 in the switch array, 742 in the ladder, 174 in each comparator, and the
+comparator's matched halves and dummies are separate devices.
+
+`layout/reduce.py` now writes the netlist that the modulator's configurations simulate
+(`extracted` keys in `signoff/whasel.toml` and `signoff/crossed.toml`, built by `make
+layout` from `signoff extract` of each cell's own configuration). It drops devices whose
+terminals are all one net (the dummies), writes parallel MOS devices with the same nets
+and parameters once with m set to their count (the kit's models scale currents, charges
+and the vth and mobility mismatch with m as for separate devices), and moves each
+coupling under 100 aF to ground at both of its nets, so that every net keeps its total
+capacitance. That moves 1,340 couplings (57.4 fF of 1,689) in the switch array, 425 (13.4
+fF) in the ladder, 63 in the OTA and in the comparator and 43 in the summer, and merges 31
+OTA and 10 comparator devices. Loops of 30 cycles at tt (9 reset and 21 running, one
+thread each, four at a time on this machine, from the loop deck of the CI run of 6e01eca)
+gave these CPU times:
+
+| cells simulated | batch 1, CPU (s) | batch 2, CPU (s) |
+|---|---|---|
+| all six extracted as Magic writes them | 466.8 | |
+| quantizer and switch array as schematics, OTA and bank as Magic writes them | 367.2 | 407.8 |
+| all six reduced | | 407.6 |
+| quantizer and switch array as schematics, OTA and bank reduced | | 390.8 |
+| all six reduced, couplings under 50 aF moved | | 425.0 |
+
+The same deck took 11 % longer in the second batch than in the first, so each comparison
+is made within its batch: Magic's netlists cost 27 % more than the schematics, the reduced
+ones 4.3 % more than the schematics with the OTA and bank reduced the same way (8.7 % with
+a 50 aF threshold). Against the unreduced extracted run, the reduced one kept every decision and the sampled
+OTA output within 0.13 mV over the 21 cycles. The budget is 30 CPU-minutes a corner and 200
+CPU-minutes for the whole CI run, which took 501 in the run of 1830dc8. A profile of the
+schematic loop and the cuts tried on it are in `doc/failures.rst`: 84.6 % of the time goes
+to device loading, and no cut saved more than 2 % within the 0.5 mV allowed on the OTA
+output. The row loop-cpu of `signoff/pending` holds these figures.
 
 ## Running it
 
