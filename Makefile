@@ -6,7 +6,7 @@ MODEL_RUN := build/signoff/whasel.sim.model/spec/model/tt
 MODEL_PLOT_RUN := build/signoff/whasel.sim.model/spec/model/ss_hot_sample_1
 STABILITY_RUN := build/signoff/whasel.sim.ota_stability/spec/ota_stability/tt
 
-.PHONY: setup test ntf model model-gain-sweep model-plots stability-plot power-plot plots loop loop-mismatch dwa layout layout-png signoff clean
+.PHONY: setup test ntf model model-gain-sweep model-plots stability-plot power-plot plots loop loop-mismatch dwa layout cell layout-png signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -56,21 +56,18 @@ dwa:
 
 DRAWN := ota capbank ladder summer switches comparator
 
-# GDS of the drawn cells into build/gds; then each cell's Magic netlist from its own
-# configuration into build/extracted, and the reduced netlist that the modulator's
+# GDS of the drawn cells into build/gds, and for each its Magic netlist from its own
+# configuration into build/extracted and the reduced netlist that the modulator's
 # configurations simulate into build/reduced (layout/reduce.py says what it reduces)
 layout:
-	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds
-	$(PYTHON_EXE) layout/capbank.py build/gds/capbank.gds
-	$(PYTHON_EXE) layout/ladder.py build/gds/ladder.gds
-	$(PYTHON_EXE) layout/summer.py build/gds/summer.gds
-	$(PYTHON_EXE) layout/switches.py build/gds/switches.gds
-	$(PYTHON_EXE) layout/comparator.py build/gds/comparator.gds
+	set -e; for cell in $(DRAWN); do $(MAKE) --no-print-directory cell CELL=$$cell; done
+
+# One drawn cell, as layout builds it; also the build step of the layout faults
+cell:
+	$(PYTHON_EXE) layout/$(CELL).py build/gds/$(CELL).gds
+	signoff extract signoff/$(CELL).toml $(CELL)
 	mkdir -p build/reduced
-	set -e; for cell in $(DRAWN); do \
-		signoff extract signoff/$$cell.toml $$cell; \
-		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice; \
-	done
+	$(PYTHON) layout/reduce.py build/extracted/$(CELL).spice build/reduced/$(CELL).spice
 
 layout-png:
 	$(PYTHON_EXE) layout/ota.py build/gds/ota.gds doc/ota_layout.png
