@@ -62,9 +62,12 @@ DRAWN := ota capbank ladder summer switches comparator
 layout:
 	set -e; for cell in $(DRAWN); do $(MAKE) --no-print-directory cell CELL=$$cell; done
 
-# One drawn cell, as layout builds it; also the build step of the layout faults
+# One drawn cell, as layout builds it; also the build step of the layout faults. The kit's
+# PCell library writes and deletes a fixed file in the temporary folder when it loads, so
+# each build gets a folder of its own: two builds at once (the faults') collided there.
 cell:
-	$(PYTHON_EXE) layout/$(CELL).py build/gds/$(CELL).gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/$(CELL).py build/gds/$(CELL).gds; \
+		status=$$?; rm -rf $$tmp; exit $$status
 	signoff extract signoff/$(CELL).toml $(CELL)
 	mkdir -p build/reduced
 	$(PYTHON) layout/reduce.py build/extracted/$(CELL).spice build/reduced/$(CELL).spice

@@ -318,15 +318,8 @@ On the drawn core
 ~~~~~~~~~~~~~~~~~
 
 With the switch array, summer, ladder and comparator drawn as well, the CI run of commit
-6e01eca ran every bench on the six extracted cells. Its loop was stopped at every corner by
-the bench's 90-minute time-out at about 88 % of the run, so the loop rows have no figure on
-the drawn core yet, and the time-out is now 150 minutes. The quantizer row comes from
-``signoff sim signoff/whasel.toml quantizer`` at each corner on commit f40ef33, whose step
-bench waits for the decisions until dec registers them (the extracted comparators take up
-to 12.0 ns at ss_hot); every other figure comes from the CI run of 6e01eca. Empty cells are
-corners that the row does not run or that run had not reached; at ss_hot the kickback
-bench stopped on an unresolved trial next to the threshold, and that row is on the pending
-list.
+1cf9f79 ran every bench on the six cells' reduced extracted netlists, the 256-cycle loop
+included; every figure below comes from that run.
 
 .. list-table::
    :header-rows: 1
@@ -346,27 +339,27 @@ list.
      - 75.7
    * - OTA phase margin, worst phase and test-mux state (deg)
      - >= 60
-     - 79.3
-     - 92.5
-     - 84.2
-     - 71.6
+     - 79.4
+     - 92.6
+     - 84.4
+     - 71.8
    * - OTA common-mode phase margin (deg)
      - >= 45
      - 94.0
-     - 106.6
+     - 106.7
      - 97.9
      - 86.3
    * - OTA input offset, mean -+ 3 sigma of 30 samples (mV)
      - within 6 (own row)
-     - -1.24 to 1.22
+     - -1.19 to 1.36
      -
-     - -1.23 to 1.21
+     - -1.19 to 1.35
      -
    * - Converter offset error, mean -+ 3 sigma of 30 samples (mV)
      - within 18 (own row)
-     - -11.6 to 11.4
+     - -11.1 to 12.7
      -
-     - -11.5 to 11.3
+     - -11.1 to 12.6
      -
    * - Start-up to output CM within 30 mV (cycles)
      - <= 32
@@ -378,56 +371,106 @@ list.
      - >= 160
      - 170.1
      - 170.9
-     - 171.4
+     - 171.3
      - 169.4
    * - Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV)
      - within 40
      -
-     - -11.6 to 12.3
+     - -14.4 to 13.0
      -
      -
    * - Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV)
      - within 40 (own rows)
      -
-     - -11.7 to 10.1; -10.4 to 13.9
+     - -13.2 to 11.9; -12.4 to 15.2
      -
      -
    * - Comparator threshold shift with the others' decision timing (mV)
      - <= 2 (own row)
      - 0.70
-     - 0.81
+     - 0.78
+     - 0.73
+     - 0.70
+   * - Loop in-band shaped error (dBFS)
+     - <= -50
+     - -68.8
+     - -65.8
+     - -67.1
+     - -67.9
+   * - Loop raw OTA output peak (V diff)
+     - <= 0.35
+     - 0.281
+     - 0.292
+     - 0.295
+     - 0.282
+   * - Loop overload ratio
+     - <= 1
+     - 0.812
+     - 0.776
+     - 0.822
+     - 0.768
+   * - Loop decisions against the sampled comparator input
+     - 0 (own row)
+     - 0
+     - 1
+     - 0
+     - 0
+   * - Power at 1.2 V (uW)
+     - <= 80 (stretch 45)
+     - 47.37
      -
-     - 0.80
+     -
+     -
+   * - Model over transistor rms of w at the end of phi1
+     - 0.9 to 1.1
+     - 1.019
+     - 0.968
+     - 1.007
+     - 0.960
+   * - Model one-cycle error of w over its rms (%)
+     - <= 2 (own row)
+     - 0.40
+     - 0.62
+     - 0.73
+     - 0.43
    * - Peak SNDR with DWA, worst of 8 mismatch samples (dB)
      - >= 66 (stretch 72)
-     - 69.74
-     - 70.38
-     - 69.44
-     - 69.25
+     - 69.55
+     - 69.95
+     - 69.70
+     - 68.14
    * - Peak SNDR with DWA off, worst of 8 samples (dB)
      - none
-     - 67.79
-     - 67.54
-     - 67.48
-     - 67.30
+     - 67.97
+     - 68.27
+     - 67.80
+     - 67.92
    * - Gain error, largest of 8 samples (dB)
      - within 0.1 (own row)
-     - 0.0006
-     - 0.0008
-     - 0.0009
      - 0.0005
+     - 0.0005
+     - 0.0007
+     - 0.0004
    * - In-band thermal noise, no mismatch (dBFS)
      - none
      - -75.1
      - -76.5
      - -74.9
-     - -73.8
+     - -73.7
    * - NTF zero, no mismatch (kHz)
      - 5.40 to 6.16 (own row)
      - 5.72
      - 5.81
      - 5.97
-     - 5.70
+     - 5.71
+
+Every row holds but one: at ss_cold the loop counted one decision of 256 against the
+comparator input sampled 1 ns before the latch edge, where the upper comparator decided low
+2.37 mV above thp - thn, outside the 2 mV band the bench forgives. That row is on the
+pending list; the README gives the figures around it. The comparator offsets are about
+15 % wider than on Magic's unreduced netlist, because a matched device's two halves,
+written once with m = 2, draw one width and one length deviation where two devices drew
+two.
 
 The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six on
 commit f40ef33 (extracted):

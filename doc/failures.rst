@@ -221,6 +221,12 @@ Ladder and summer layout
   to the loop, where their schematics carried 89 wire loads. The time-out is now 150
   minutes, and the loop's CPU stays on the pending list.
 
+- **Route fault's build failed on a shared temporary file.** In the CI run of 1cf9f79 the
+  summer_route_load fault's build stopped in the kit's PCell library, which writes
+  via_stack_code_pre.py into the temporary folder when it loads and deletes it after: a
+  second layout build running at the same moment had deleted it first. Fix: ``make cell``
+  gives each layout build a temporary folder of its own (TMPDIR).
+
 - **Loop CPU on the extracted cells.** Loops of 30 cycles at tt (the CI deck of 6e01eca
   cut to 9 reset and 21 running cycles, one thread each, four to six at a time on this
   machine) put the cost of Magic's netlists at 27 % over the schematics (466.8 against

@@ -128,40 +128,50 @@ and no row holds them. The figures were read from the runs' waveforms with
 ### On the drawn core
 
 With the switch array, summer, ladder and comparator drawn as well, the CI run of commit
-6e01eca ran every bench of `signoff/whasel.toml` on the six extracted cells. Its loop was
-stopped at every corner by the bench's 90-minute time-out, at about 88 % of the run, so the
-loop rows (shaped error, swing, overload, decisions, power, model agreement and one-cycle
-error) have no figure on the drawn core yet; the time-out is now 150 minutes. Its
-quantizer step bench gave up at ss_hot, where the extracted comparators decide 10.6 to
-12.0 ns after the latch edge, and now waits for the decisions until dec registers them
-20 ns after it. The quantizer row below comes from `signoff sim signoff/whasel.toml
-quantizer --corner CORNER` on commit f40ef33, every other figure from the CI run of 6e01eca.
-Empty cells are corners that the row does not run or that run had not reached; at ss_hot the kickback bench stopped on an unresolved trial next to the threshold, and that row is on the pending list.
+1cf9f79 ran every bench of `signoff/whasel.toml` on the six cells' reduced extracted
+netlists (`layout/reduce.py`), the 256-cycle loop included. Every figure below comes from
+that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | OTA DC gain, test mux off and on (dB) | >= 60 | 75.0 | 73.1 | 71.0 | 75.7 |
-| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 79.3 | 92.5 | 84.2 | 71.6 |
-| OTA common-mode phase margin (deg) | >= 45 | 94.0 | 106.6 | 97.9 | 86.3 |
-| OTA input offset, mean -+ 3 sigma of 30 samples (mV) | within 6 (own row) | -1.24 to 1.22 |  | -1.23 to 1.21 |  |
-| Converter offset error, mean -+ 3 sigma of 30 samples (mV) | within 18 (own row) | -11.6 to 11.4 |  | -11.5 to 11.3 |  |
+| OTA phase margin, worst phase and test-mux state (deg) | >= 60 | 79.4 | 92.6 | 84.4 | 71.8 |
+| OTA common-mode phase margin (deg) | >= 45 | 94.0 | 106.7 | 97.9 | 86.3 |
+| OTA input offset, mean -+ 3 sigma of 30 samples (mV) | within 6 (own row) | -1.19 to 1.36 |  | -1.19 to 1.35 |  |
+| Converter offset error, mean -+ 3 sigma of 30 samples (mV) | within 18 (own row) | -11.1 to 12.7 |  | -11.1 to 12.6 |  |
 | Start-up to output CM within 30 mV (cycles) | <= 32 | 4 | 1 | 4 | 4 |
-| Quantizer step, smallest until the comparators decide (mV) | >= 160 | 170.1 | 170.9 | 171.4 | 169.4 |
-| Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV) | within 40 |  | -11.6 to 12.3 |  |  |
-| Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV) | within 40 (own rows) |  | -11.7 to 10.1; -10.4 to 13.9 |  |  |
-| Comparator threshold shift with the others' decision timing (mV) | <= 2 (own row) | 0.70 | 0.81 |  | 0.80 |
-| Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 69.74 | 70.38 | 69.44 | 69.25 |
-| Peak SNDR with DWA off, worst of 8 samples (dB) | none | 67.79 | 67.54 | 67.48 | 67.30 |
-| Gain error, largest of 8 samples (dB) | within 0.1 (own row) | 0.0006 | 0.0008 | 0.0009 | 0.0005 |
-| In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.9 | -73.8 |
-| NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) | 5.72 | 5.81 | 5.97 | 5.70 |
+| Quantizer step, smallest until the comparators decide (mV) | >= 160 | 170.1 | 170.9 | 171.3 | 169.4 |
+| Comparator offset, middle, mean -+ 3 sigma of 30 samples (mV) | within 40 |  | -14.4 to 13.0 |  |  |
+| Comparator offset, upper and lower, mean -+ 3 sigma of 30 samples (mV) | within 40 (own rows) |  | -13.2 to 11.9; -12.4 to 15.2 |  |  |
+| Comparator threshold shift with the others' decision timing (mV) | <= 2 (own row) | 0.70 | 0.78 | 0.73 | 0.70 |
+| Loop in-band shaped error (dBFS) | <= -50 | -68.8 | -65.8 | -67.1 | -67.9 |
+| Loop raw OTA output peak (V diff) | <= 0.35 | 0.281 | 0.292 | 0.295 | 0.282 |
+| Loop overload ratio | <= 1 | 0.812 | 0.776 | 0.822 | 0.768 |
+| Loop decisions against the sampled comparator input | 0 (own row) | 0 | **1** | 0 | 0 |
+| Power at 1.2 V (uW) | <= 80 (stretch 45) | 47.37 |  |  |  |
+| Model over transistor rms of w at the end of phi1 | 0.9 to 1.1 | 1.019 | 0.968 | 1.007 | 0.960 |
+| Model one-cycle error of w over its rms (%) | <= 2 (own row) | 0.40 | 0.62 | 0.73 | 0.43 |
+| Peak SNDR with DWA, worst of 8 mismatch samples (dB) | >= 66 (stretch 72) | 69.55 | 69.95 | 69.70 | 68.14 |
+| Peak SNDR with DWA off, worst of 8 samples (dB) | none | 67.97 | 68.27 | 67.80 | 67.92 |
+| Gain error, largest of 8 samples (dB) | within 0.1 (own row) | 0.0005 | 0.0005 | 0.0007 | 0.0004 |
+| In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.9 | -73.7 |
+| NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) | 5.72 | 5.81 | 5.97 | 5.71 |
 
-Every row with a figure holds. Against the schematic cells, the comparator offsets are
-narrower (middle -11.6 to 12.3 mV against -15.0 to 15.2 mV), the kickback grew from 0.20 to
-0.81 mV at ss_cold, the quantizer step lost up to 1.4 mV (169.4 mV at ff_hot, 5.9 % above
-the row), and the worst peak SNDR moved by -0.26 to +0.28 dB. The crossed corners on the
-drawn core (`signoff sim signoff/crossed.toml quantizer`, commit f40ef33) give a quantizer
-step of 169.4, 170.9, 169.7 and 169.1 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low and ff_cold.
+Every row holds but one: at ss_cold the loop counted one decision of 256 against the
+comparator input sampled 1 ns before the latch edge. The upper comparator decided low
+2.37 mV above thp - thn, outside the 2 mV band that the bench forgives (it also decided low
+at 1.80 and 0.60 mV, and high from 5.30 mV, so its threshold in that loop lies between 2.4
+and 5.3 mV above the tap; at tt between 0.7 and 4.5 mV). The kickback bench, with ideal
+drivers on the summer, puts the same comparator 1.0 mV above its tap at ss_cold, and in the
+loop the three latch edges move the summing node by 0.7 to 1.0 mV differentially within
+5 ns. The row stands on the pending list (`signoff/pending`), and no repair has been run
+yet. Against the schematic cells, the quantizer step lost up to 1.4 mV (169.4 mV at
+ff_hot, 5.9 % above the row), the kickback grew from 0.10 to 0.41 mV to 0.70 to 0.78 mV,
+and the worst peak SNDR moved by -1.04 to +0.17 dB (68.14 dB at ff_hot, sample 4). The comparator
+offsets are about 15 % wider than on Magic's unreduced netlist in the CI run of 6e01eca
+(middle -14.4 to 13.0 mV against -11.6 to 12.3), because a matched device's two halves,
+written once with m = 2, draw one width and one length deviation where two devices drew
+two; the kit scales the threshold and mobility mismatch with m.
 
 ### Drawn core
 
@@ -273,7 +283,11 @@ The same deck took 11 % longer in the second batch than in the first, so each co
 is made within its batch: Magic's netlists cost 27 % more than the schematics, the reduced
 ones 4.3 % more than the schematics with the OTA and bank reduced the same way (8.7 % with
 a 50 aF threshold). Against the unreduced extracted run, the reduced one kept every decision and the sampled
-OTA output within 0.13 mV over the 21 cycles. The budget is 30 CPU-minutes a corner and 200
+OTA output within 0.13 mV over the 21 cycles. In the CI run of 1cf9f79 the whole loop on the
+reduced netlists took 57.9 to 59.8 minutes a corner by ngspice's own timer (one thread
+each, other runs sharing the 8 cores), with 423,819 to 443,482 iterations, where the
+schematic quantizer and switch array took 54 to 61 minutes a corner in the CI run of
+1830dc8. The budget is 30 CPU-minutes a corner and 200
 CPU-minutes for the whole CI run, which took 501 in the run of 1830dc8. A profile of the
 schematic loop and the cuts tried on it are in `doc/failures.rst`: 84.6 % of the time goes
 to device loading, and no cut saved more than 2 % within the 0.5 mV allowed on the OTA
