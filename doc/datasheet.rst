@@ -470,7 +470,8 @@ comparator input sampled 1 ns before the latch edge, where the upper comparator 
 pending list; the README gives the figures around it. The comparator offsets are about
 15 % wider than on Magic's unreduced netlist, because a matched device's two halves,
 written once with m = 2, draw one width and one length deviation where two devices drew
-two.
+two. The crossed corners in the same run give a quantizer step of 169.4, 170.9, 169.7 and
+169.1 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low and ff_cold.
 
 The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six on
 commit f40ef33 (extracted):

@@ -171,7 +171,10 @@ and the worst peak SNDR moved by -1.04 to +0.17 dB (68.14 dB at ff_hot, sample 4
 offsets are about 15 % wider than on Magic's unreduced netlist in the CI run of 6e01eca
 (middle -14.4 to 13.0 mV against -11.6 to 12.3), because a matched device's two halves,
 written once with m = 2, draw one width and one length deviation where two devices drew
-two; the kit scales the threshold and mobility mismatch with m.
+two; the kit scales the threshold and mobility mismatch with m. The crossed corners in the
+same CI run (`signoff/crossed.toml`, SIGNOFF PASS) give a quantizer step of 169.4, 170.9,
+169.7 and 169.1 mV and start-up in 1, 4, 5 and 4 cycles at ss_cold_bcs, ff_hot_wcs,
+ff_hot_low and ff_cold.
 
 ### Drawn core
 
