@@ -221,6 +221,33 @@ Ladder and summer layout
   to the loop, where their schematics carried 89 wire loads. The time-out is now 150
   minutes, and the loop's CPU stays on the pending list.
 
+- **Decision error at ss_cold on the drawn core.** The CI run of 1cf9f79 counted one loop
+  decision of 256 at ss_cold outside the 2 mV band: in cycle 14 the upper comparator
+  decided low 2.37 mV above thp - thn, sampled 1 ns before the latch edge. It also decided
+  low at 1.80 and 0.60 mV and high from 5.30 mV, so in the loop its threshold lies about
+  2 mV or more above the tap, where the kickback bench, whose summer sees ideal drivers,
+  puts it 1.0 mV above; at tt the loop brackets it between 0.7 and 4.5 mV. The three latch
+  edges pull sump - sumn down by 0.7 to 1.0 mV within 5 ns while the comparators
+  integrate. Runs of the first 36 cycles of the ss_cold loop from the same deck (one thread
+  each, other runs on the machine) reproduced the error and tried:
+
+  - trapezoidal integration at trtol 1 and reltol 1e-4: every decision the same, but the
+    sampled input of cycle 14 read 1.96 mV, inside the band, and the OTA output differed by
+    up to 0.70 mV; 1649 s of CPU against 593 s;
+  - gear integration at trtol 2 and reltol 1e-4: cycle 14 decided high at 2.65 mV, and the
+    run diverged from there; 1804 s;
+  - the comparator and the summer with every coupling kept (only dummies dropped and
+    parallel devices merged): the same error at 2.37 mV; 594 s;
+  - Magic's netlists unreduced: cycle 14 decided high at 2.30 mV (the OTA output within
+    0.07 mV of the reduced run until then), no error in the 36 cycles; 721 s.
+
+  The upper comparator's threshold in the loop thus sits at 2.0 to 2.6 mV above its tap at
+  ss_cold, and whether a cycle falls outside the band turns on 0.4 mV of integration error
+  in the sampled input. No repair of the circuit has been tried yet; the row is on the
+  pending list. Lowering the common shift of the three thresholds (1.1 to 1.5 mV at the
+  middle comparator in the kickback bench) or the differential kick of the latch edges on
+  the summing node is where a repair would start.
+
 - **Route fault's build failed on a shared temporary file.** In the CI run of 1cf9f79 the
   summer_route_load fault's build stopped in the kit's PCell library, which writes
   via_stack_code_pre.py into the temporary folder when it loads and deletes it after: a

@@ -164,8 +164,12 @@ at 1.80 and 0.60 mV, and high from 5.30 mV, so its threshold in that loop lies b
 and 5.3 mV above the tap; at tt between 0.7 and 4.5 mV). The kickback bench, with ideal
 drivers on the summer, puts the same comparator 1.0 mV above its tap at ss_cold, and in the
 loop the three latch edges move the summing node by 0.7 to 1.0 mV differentially within
-5 ns. The row stands on the pending list (`signoff/pending`), and no repair has been run
-yet. Against the schematic cells, the quantizer step lost up to 1.4 mV (169.4 mV at
+5 ns. On the first 36 cycles of that loop, a tighter trapezoidal solver read the same cycle
+at 1.96 mV with the same decision, gear integration and Magic's unreduced netlists had the
+comparator decide high at 2.65 and 2.30 mV, and keeping every coupling of the comparator
+and the summer changed nothing: the threshold sits 2.0 to 2.6 mV above the tap, at the
+band's edge (`doc/failures.rst`). The row stands on the pending list (`signoff/pending`),
+and no repair of the circuit has been run yet. Against the schematic cells, the quantizer step lost up to 1.4 mV (169.4 mV at
 ff_hot, 5.9 % above the row), the kickback grew from 0.10 to 0.41 mV to 0.70 to 0.78 mV,
 and the worst peak SNDR moved by -1.04 to +0.17 dB (68.14 dB at ff_hot, sample 4). The comparator
 offsets are about 15 % wider than on Magic's unreduced netlist in the CI run of 6e01eca
