@@ -246,7 +246,12 @@ Ladder and summer layout
   in the sampled input. No repair of the circuit has been tried yet; the row is on the
   pending list. Lowering the common shift of the three thresholds (1.1 to 1.5 mV at the
   middle comparator in the kickback bench) or the differential kick of the latch edges on
-  the summing node is where a repair would start.
+  the summing node is where a repair would start. The kickback deck of that CI run, cut to
+  the middle comparator latching with the others at tt, splits its 1.19 mV: 0.45 mV with
+  the summer replaced by a stiff source of the same gain through 200 ohm and the other two
+  comparators removed (the comparator's own offset in that connection), 0.55 mV with them
+  back, 0.67 mV with the real summer and the middle comparator alone. The other two
+  comparators' latch edges thus add about 0.5 mV through the summer's source impedance.
 
 - **Route fault's build failed on a shared temporary file.** In the CI run of 1cf9f79 the
   summer_route_load fault's build stopped in the kit's PCell library, which writes
