@@ -319,7 +319,9 @@ On the drawn core
 
 With the switch array, summer, ladder and comparator drawn as well, the CI run of commit
 1cf9f79 ran every bench on the six cells' reduced extracted netlists, the 256-cycle loop
-included; every figure below comes from that run.
+included; every figure below comes from that run. The CI run of 0bc8ece on a clean clone
+gave the same figures and ended SIGNOFF OPEN for the modulator, with only the decision row
+open, and SIGNOFF PASS for every other configuration.
 
 .. list-table::
    :header-rows: 1

@@ -130,7 +130,10 @@ and no row holds them. The figures were read from the runs' waveforms with
 With the switch array, summer, ladder and comparator drawn as well, the CI run of commit
 1cf9f79 ran every bench of `signoff/whasel.toml` on the six cells' reduced extracted
 netlists (`layout/reduce.py`), the 256-cycle loop included. Every figure below comes from
-that run.
+that run. The CI run of 0bc8ece (the same circuits and benches, with the layout builds'
+temporary folders apart), on a clean clone with an empty HOME, gave the same 1,260 bench
+figures and ended SIGNOFF OPEN for `signoff/whasel.toml`, with only the decision row below
+open, and SIGNOFF PASS for every other configuration; it took 542 CPU-minutes by `times`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
