@@ -298,7 +298,8 @@ reduced netlists took 57.9 to 59.8 minutes a corner by ngspice's own timer (one 
 each, other runs sharing the 8 cores), with 423,819 to 443,482 iterations, where the
 schematic quantizer and switch array took 54 to 61 minutes a corner in the CI run of
 1830dc8. The budget is 30 CPU-minutes a corner and 200
-CPU-minutes for the whole CI run, which took 501 in the run of 1830dc8. A profile of the
+CPU-minutes for the whole CI run, which took 501 in the run of 1830dc8 and 542 in the run of
+0bc8ece. A profile of the
 schematic loop and the cuts tried on it are in `doc/failures.rst`: 84.6 % of the time goes
 to device loading, and no cut saved more than 2 % within the 0.5 mV allowed on the OTA
 output. The row loop-cpu of `signoff/pending` holds these figures.
