@@ -252,6 +252,14 @@ Ladder and summer layout
   comparators removed (the comparator's own offset in that connection), 0.55 mV with them
   back, 0.67 mV with the real summer and the middle comparator alone. The other two
   comparators' latch edges thus add about 0.5 mV through the summer's source impedance.
+  The same cut for the upper comparator at ss_cold (CI run of 0bc8ece) puts its threshold
+  1.1 mV above the tap with everything connected, 0.5 mV with the real summer and the
+  upper comparator alone, 0.2 mV with a stiff source alone, and 1.0 mV below the tap with
+  a stiff source and all three comparators: the other two comparators' kick changes sign
+  with the summer's impedance. The loop puts the threshold 0.9 to 1.5 mV higher still than
+  this bench, whose summer sees ideal sources through 200 ohm in place of the OTA output
+  and the input, so the bench that holds the threshold shift does not yet drive the summer
+  as connected.
 
 - **Route fault's build failed on a shared temporary file.** In the CI run of 1cf9f79 the
   summer_route_load fault's build stopped in the kit's PCell library, which writes
