@@ -42,8 +42,8 @@ def read_trials(output):
     return trials
 
 
-def bisection_threshold(samples, decisions):
-    """Midway between the highest input that decided low and the lowest that decided high."""
+def bracket(samples, decisions):
+    """The highest input that decided low and the lowest that decided high."""
     samples = np.asarray(samples, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if samples.ndim != 1 or samples.shape != decisions.shape or not np.all(np.isfinite(samples)):
@@ -53,7 +53,12 @@ def bisection_threshold(samples, decisions):
     low, high = samples[~decisions].max(), samples[decisions].min()
     if low >= high:
         raise ValueError("decisions are not monotonic in the input")
-    return 0.5 * (low + high)
+    return low, high
+
+
+def bisection_threshold(samples, decisions):
+    """Midway between the highest input that decided low and the lowest that decided high."""
+    return 0.5 * sum(bracket(samples, decisions))
 
 
 def summer_line(inputs, outputs):
@@ -86,15 +91,13 @@ def kickback(trials, vdd, cases=6):
         resolved = np.abs(dq) >= 0.5 * vdd
         if not resolved.any():
             raise ValueError(f"case {case}: no decision had resolved when it was read")
-        u_resolved, high = u[resolved], dq[resolved] > 0
-        level = bisection_threshold(u_resolved, high)
-        below, above = u_resolved[~high].max(), u_resolved[high].min()
+        below, above = bracket(u[resolved], dq[resolved] > 0)
         slow = u[~resolved]
         if np.any((slow <= below) | (slow >= above)):
             raise ValueError(f"case {case}: a decision had not resolved when it was read, "
                              "outside the bracket of the threshold")
         offset, gain = summer_line(u, y)
-        thresholds.append(offset + gain * level)
+        thresholds.append(offset + gain * 0.5 * (below + above))
     half = cases // 2
     shifts = [thresholds[half + k] - thresholds[k] for k in range(half)]
     return thresholds[:half], shifts, max(abs(shift) for shift in shifts)
