@@ -301,8 +301,10 @@ Ladder and summer layout
   read instant, 1 ns before dec registers it, is taken to sit on the threshold, is left out
   of the bracket and must lie inside it, so that a comparator slow away from its
   threshold still fails the bench. ``signoff sim signoff/whasel.toml comparator_kickback
-  --corner ss_hot`` then gave 0.53 mV, and the same reading of the CI run's trials at tt,
-  ss_cold and ff_hot 0.70, 0.78 and 0.80 mV.
+  --corner ss_hot`` on commit 0b79ebe, with Magic's unreduced netlists, then gave 0.53 mV,
+  and the same reading of the 6e01eca trials at tt, ss_cold and ff_hot 0.70, 0.78 and
+  0.80 mV. On the reduced netlists the CI runs of 1cf9f79 and 0bc8ece gave 0.70, 0.78,
+  0.73 and 0.70 mV at tt, ss_cold, ss_hot and ff_hot.
 
 Switch array layout
 -------------------
