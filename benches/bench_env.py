@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"error", re.IGNORECASE)
@@ -36,3 +38,9 @@ def run_ngspice(folder, bench):
     if result.returncode != 0 or errors:
         raise SystemExit(f"{bench}: ngspice failed ({result.returncode}): {errors[:5]}; see {log}")
     return output
+
+
+def build_logic(folder):
+    """The DWA and its d_cosim wrapper, compiled by Icarus into FOLDER/dwa.vvp."""
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "dwa.vvp"), str(ROOT / "rtl" / "dwa.sv"),
+                    str(ROOT / "benches" / "dwa_cosim.sv")], check=True)

@@ -8,7 +8,8 @@ module dwa_tb;
 
     logic clk = 1'b0, dec = 1'b0, rst_n = 1'b1, en = 1'b1, even = 1'b1;
     logic [2:0] therm = 3'b000;
-    logic [2:0] sel, sel_d;
+    logic [2:0] taken = 3'b000;  // therm at the last dec edge
+    logic [2:0] dout, sel, sel_d;
     logic first;
 
     int failures = 0;
@@ -45,13 +46,13 @@ module dwa_tb;
     endtask
 
     task automatic reference_edge;
-        int count = ones(therm);
+        int count = ones(taken);
         if (ref_phase == 0) begin
             ref_phase = 1;
             ref_sel_d = 3'b000;
         end else begin
             ref_phase = 2;
-            if (!en) ref_sel_d = therm;
+            if (!en) ref_sel_d = taken;
             else if (!even) begin
                 ref_sel_d = pick(ref_a, count);
                 for (int k = 0; k < count; k++) usage_a[(ref_a + k) % 3]++;
@@ -82,7 +83,8 @@ module dwa_tb;
         reference_reset();
         #1 rst_n = 1'b0;
         #99;
-        if ($isunknown(sel) || $isunknown(sel_d) || $isunknown(first) || first !== 1'b1) unknown_after_reset++;
+        if ($isunknown(dout) || $isunknown(sel) || $isunknown(sel_d) || $isunknown(first) || first !== 1'b1)
+            unknown_after_reset++;
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             if (cycle == 1) rst_n = 1'b1;
@@ -106,12 +108,24 @@ module dwa_tb;
             seed = seed + 1;
             #15;
             dec = 1'b1;
+            if (rst_n) taken = therm;
             #1;
             if (rst_n) begin
-                check("sel", sel, en ? pick(ref_s1, ones(therm)) : therm);
-                if (ones(sel) != ones(therm)) failures++;
+                check("dout", dout, taken);
+                check("sel", sel, en ? pick(ref_s1, ones(taken)) : taken);
+                if (ones(sel) != ones(taken)) failures++;
             end
-            #764;
+
+            // a comparator that resolves after dec must change neither the output nor the DAC
+            #2;
+            therm = pick(0, (ones(therm) + 1 + $urandom(seed) % 3) % 4);
+            seed = seed + 1;
+            #7;
+            if (rst_n) begin
+                check("dout held", dout, taken);
+                check("sel held", sel, en ? pick(ref_s1, ones(taken)) : taken);
+            end
+            #754;
             dec = 1'b0;
 
             // even toggles at 1550 ns, reset is asserted here in mid-run
@@ -121,8 +135,9 @@ module dwa_tb;
                 rst_n = 1'b0;
                 #1;
                 reference_reset();
-                if ($isunknown(sel) || $isunknown(sel_d) || $isunknown(first) || first !== 1'b1 ||
-                    sel_d !== 3'b000 || sel !== 3'b000) unknown_after_reset++;
+                if ($isunknown(dout) || $isunknown(sel) || $isunknown(sel_d) || $isunknown(first) ||
+                    first !== 1'b1 || dout !== 3'b000 || sel_d !== 3'b000 || sel !== 3'b000)
+                    unknown_after_reset++;
                 even = 1'b1;
             end
             if (cycle == 2502) rst_n = 1'b1;

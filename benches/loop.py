@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import bench_env, blocks, measure  # noqa: E402
 from benches.loop_timing import (CYCLES, PERIOD, RELEASE, RESET_CYCLES, SAMPLE_COMPARATOR,  # noqa: E402
-                                 SAMPLE_DECISION, SAMPLE_INPUT, cycle_starts)
+                                 SAMPLE_DECISION, SAMPLE_INPUT, SAMPLE_LEVELS, cycle_starts)
 from model import behaviour  # noqa: E402
 
 # A decision counts as wrong only when its input lies more than this from the threshold. With
@@ -24,12 +24,6 @@ DECISION_BAND = 2e-3
 
 def environment(name):
     return bench_env.environment(name, "loop")
-
-
-def build_logic(folder):
-    vvp = folder / "dwa.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "dwa.sv"),
-                    str(ROOT / "benches" / "dwa_cosim.sv")], check=True)
 
 
 def write_spiceinit(folder):
@@ -86,6 +80,10 @@ def figures(waves, vdd, params):
     comparator = measure.sample(time, waves["sump"] - waves["sumn"], starts + SAMPLE_COMPARATOR)
     ladder = measure.sample(time, waves["thp"] - waves["thn"], starts + SAMPLE_COMPARATOR)
     errors = measure.decision_errors(comparator, ladder, bits, vdd, DECISION_BAND)
+    levels = starts + SAMPLE_LEVELS
+    cs1 = [measure.sample(time, waves[f"sel{k}"], levels) for k in range(3)]
+    cs2 = [measure.sample(time, waves[f"seld{k}"], levels) for k in range(3)]
+    mismatches = measure.code_mismatches(bits, cs1, cs2, measure.sample(time, waves["first"], levels), vdd)
 
     stop = starts[-1] + PERIOD
     power = sum(max(0.0, measure.average_power(time, waves[name], RELEASE, stop))
@@ -97,6 +95,7 @@ def figures(waves, vdd, params):
         "mean_error_mv": measure.mean_error_mv(v, u),
         "shaped_error_less_mean_dbfs": measure.shaped_error_dbfs(v, u, less_mean=True),
         "decision_errors": errors,
+        "code_mismatches": mismatches,
         "power_uw": power * 1e6,
         "ladder_step_mv": float(np.mean(ladder)) * 1e3,
         "ota_end_phi1_rms_v": float(np.sqrt(np.mean(w ** 2))),
@@ -109,7 +108,7 @@ def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     params = blocks.parameters(folder / "blocks", noise=False)
-    build_logic(folder)
+    bench_env.build_logic(folder)
     write_spiceinit(folder)
     deck = write_deck(folder, vdd)
     (folder / "loop_waves.txt").unlink(missing_ok=True)

@@ -41,7 +41,7 @@ rinn inn_source inn 200
 
 * MODULATOR
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch dec even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec whasel
++ test_en test_sel atest therm0 therm1 therm2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec whasel
 vten test_en 0 0
 vtsel test_sel 0 0
 cpad atest 0 2p
@@ -51,11 +51,12 @@ rpad atest 0 10meg
 vdwaen dwa_en 0 {vdd}
 * One threshold at mid-supply: a band between in_low and in_high reads as X, and a clock
 * that passes through X gives Verilog two rising edges.
-abits [dwa_clk dwa_dec rst_n dwa_en even dout2 dout1 dout0] [d_clk d_dec d_rst d_en d_even d_t2 d_t1 d_t0] tobits
+abits [dwa_clk dwa_dec rst_n dwa_en even therm2 therm1 therm0] [d_clk d_dec d_rst d_en d_even d_t2 d_t1 d_t0] tobits
 .model tobits adc_bridge(in_low=@HALF@ in_high=@HALF@)
-adwa [d_clk d_dec d_rst d_en d_even d_t2 d_t1 d_t0] [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
+adwa [d_clk d_dec d_rst d_en d_even d_t2 d_t1 d_t0] [d_o2 d_o1 d_o0 d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] dwa
 .model dwa d_cosim simulation="ivlng" sim_args=["dwa.vvp"]
-alevels [d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [first seld2 seld1 seld0 sel2 sel1 sel0] tolevels
+alevels [d_o2 d_o1 d_o0 d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [dout2 dout1 dout0 first seld2 seld1 seld0 sel2 sel1 sel0]
++ tolevels
 .model tolevels dac_bridge(out_low=0 out_high=@VDD@ t_rise=1n t_fall=1n)
 
 * The run starts from these node voltages rather than an operating point, because
@@ -86,27 +87,36 @@ redge edge 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(xdut.xnet.sump) v(xdut.xnet.sumn) v(xdut.xnet.thp) v(xdut.xnet.thn)
-+ v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(vdd) v(vrefp_source) v(vrefn_source) v(vcm_source)
+save v(xdut.outp) v(xdut.outn) v(xdut.xnet.xquant.sump) v(xdut.xnet.xquant.sumn) v(xdut.xnet.xquant.thp) v(xdut.xnet.xquant.thn)
++ v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(sel0) v(sel1) v(sel2) v(seld0) v(seld1) v(seld2) v(first)
++ v(vdd) v(vrefp_source) v(vrefn_source) v(vcm_source)
 + i(vdd) i(vrp) i(vrn) i(vcms)
 run
 * time points, iterations and load, factor and solve times, into loop.log
 rusage all
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
-let sump = v(xdut.xnet.sump)
-let sumn = v(xdut.xnet.sumn)
-let thp = v(xdut.xnet.thp)
-let thn = v(xdut.xnet.thn)
+let sump = v(xdut.xnet.xquant.sump)
+let sumn = v(xdut.xnet.xquant.sumn)
+let thp = v(xdut.xnet.xquant.thp)
+let thn = v(xdut.xnet.xquant.thn)
 let inp = v(inp)
 let inn = v(inn)
 let dout0 = v(dout0)
 let dout1 = v(dout1)
 let dout2 = v(dout2)
+let sel0 = v(sel0)
+let sel1 = v(sel1)
+let sel2 = v(sel2)
+let seld0 = v(seld0)
+let seld1 = v(seld1)
+let seld2 = v(seld2)
+let first = v(first)
 let p_vdd = -v(vdd)*i(vdd)
 let p_vrefp = -v(vrefp_source)*i(vrp)
 let p_vrefn = -v(vrefn_source)*i(vrn)
 let p_vcm = -v(vcm_source)*i(vcms)
-wrdata loop_waves.txt outp outn sump sumn thp thn inp inn dout0 dout1 dout2 p_vdd p_vrefp p_vrefn p_vcm
+wrdata loop_waves.txt outp outn sump sumn thp thn inp inn dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first
++ p_vdd p_vrefp p_vrefn p_vcm
 .endc
 .end

@@ -13,6 +13,7 @@ RELEASE = 14050e-9          # rst_n rises in the gap after phi2 of the ninth cyc
 SAMPLE_INPUT = 759e-9       # end of phi1, before phi1 falls at 760 ns
 SAMPLE_COMPARATOR = 754e-9  # before latch rises at 755 ns
 SAMPLE_DECISION = 785e-9    # decision held, before phi2 at 790 ns
+SAMPLE_LEVELS = 1500e-9     # DAC element levels, late in phi2
 
 
 def cycle_starts():

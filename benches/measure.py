@@ -95,6 +95,23 @@ def decision_errors(comparator_input, ladder_step, bits, vdd, band):
     return int(np.count_nonzero(wrong & (np.abs(distance) > band)))
 
 
+def code_mismatches(output, cs1, cs2, first, vdd):
+    """Cycles whose output code differs from the count of DAC elements at vrefp: Cs1's in the same
+    cycle, or the transferring Cs2 path's one cycle later unless first holds it at vcm. Each of
+    output, cs1 and cs2 has one row per bit and one column per cycle, sampled where the bits are
+    held; first has one value per cycle."""
+    count = [decisions(bits, vdd).sum(axis=0) for bits in (output, cs1, cs2)]
+    first = np.asarray(first, dtype=float)
+    if first.ndim != 1 or not np.all(np.isfinite(first)) or np.any(np.abs(first - vdd / 2) < 0.3 * vdd):
+        raise ValueError("first must be one value per cycle at a rail")
+    held = first > vdd / 2
+    if not count[0].shape == count[1].shape == count[2].shape == held.shape or count[0].size < 2:
+        raise ValueError("need two or more cycles, the same number for every signal")
+    cs1_wrong = count[0] != count[1]
+    cs2_wrong = np.concatenate(([False], (count[0][:-1] != count[2][1:]) & ~held[1:]))
+    return int(np.count_nonzero(cs1_wrong | cs2_wrong))
+
+
 def sinc_filter(record):
     kernel = np.ones(SINC_LENGTH)
     for _ in range(SINC_ORDER - 1):

@@ -44,7 +44,7 @@ rinn vin inn 200
 
 xload gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
 + phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
-+ test_en test_sel atest dout0 dout1 dout2 dwa_clk dwa_dec vdd 0 whasel_network
++ test_en test_sel atest therm0 therm1 therm2 dwa_clk dwa_dec vdd 0 whasel_network
 cpad atest 0 2p
 rpad atest 0 10meg
 

@@ -51,9 +51,9 @@ rdec decs dec 200
 .model window sw vt=0.5 vh=0.1 ron=1k roff=1e12
 vwdec wdec 0 pulse(0 1 778n 1n 1n 2n 1562.5n)
 vwclk wclk 0 pulse(0 1 1n 1n 1n 2n 1562.5n)
-bd0 d0 0 v = v(dout0)
-bd1 d1 0 v = v(dout1)
-bd2 d2 0 v = v(dout2)
+bd0 d0 0 v = v(therm0)
+bd1 d1 0 v = v(therm1)
+bd2 d2 0 v = v(therm2)
 sh0 d0 h0 wdec 0 window
 sh1 d1 h1 wdec 0 window
 sh2 d2 h2 wdec 0 window
@@ -95,7 +95,7 @@ rinp vcm inp 200
 rinn vcm inn 200
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch dec even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec whasel
++ test_en test_sel atest therm0 therm1 therm2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec whasel
 cpad atest 0 2p
 rpad atest 0 10meg
 

@@ -1,20 +1,20 @@
 * Whasel modulator, analog top
 
 .subckt whasel vdd vss inp inn vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e latch dec even rst_n
-+ test_en test_sel atest dout0 dout1 dout2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec
++ test_en test_sel atest therm0 therm1 therm2 sel0 sel1 sel2 seld0 seld1 seld2 first dwa_clk dwa_dec
 
 * gp is the summing node in feedback with outp, so it drives the OTA's inverting input
 xota gn gp outp outn vcm ibias p1 p1b p2 p2b vdd vss ota
 xnet gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
 + phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
-+ test_en test_sel atest dout0 dout1 dout2 dwa_clk dwa_dec vdd vss whasel_network
++ test_en test_sel atest therm0 therm1 therm2 dwa_clk dwa_dec vdd vss whasel_network
 .ends whasel
 
 * Every cell but the OTA. The OTA's benches load it with this network and break the loop
 * at its pins.
 .subckt whasel_network gp gn outp outn vcm ibias p1 p1b p2 p2b inp inn vrefp vrefn
 + phi1 phi1e phi2 phi2e latch dec even rst_n sel0 sel1 sel2 seld0 seld1 seld2 first
-+ test_en test_sel atest dout0 dout1 dout2 dwa_clk dwa_dec vdd vss
++ test_en test_sel atest therm0 therm1 therm2 dwa_clk dwa_dec vdd vss
 
 * CLOCKS
 xclk phi1 phi1e phi2 phi2e latch dec even rst_n
@@ -32,17 +32,24 @@ xsw gp gn outp outn t1p t1n tap tan tbp tbn bf1p bf1n bf2ap bf2an bf2bp bf2bn
 + b1 b1b b1e b1eb b2 b2b b2e b2eb rst rstb sel0 sel1 sel2 seld0 seld1 seld2 first vdd vss switches
 
 * QUANTIZER
-xsum inp inn outp outn vcm sump sumn p1 p1b p2 p2b p2e p2eb vdd vss summer
-xlad vrefp vrefn thp thn vcm_tap vss ladder
-xcmp2 sump sumn thp thn lat dout2 dout2b vdd vss comparator
-xcmp1 sump sumn vcm_tap vcm_tap lat dout1 dout1b vdd vss comparator
-xcmp0 sump sumn thn thp lat dout0 dout0b vdd vss comparator
+xquant inp inn outp outn vcm vrefp vrefn p1 p1b p2 p2b p2e p2eb lat therm0 therm1 therm2 vdd vss
++ whasel_quantizer
 
 * TEST ACCESS
 xmux outp outn test_en test_sel atest vdd vss testmux
+.ends whasel_network
+
+* Summer, ladder and the three comparators, with the wire loads of their outputs
+.subckt whasel_quantizer inp inn outp outn vcm vrefp vrefn p1 p1b p2 p2b p2e p2eb lat
++ therm0 therm1 therm2 vdd vss
+xsum inp inn outp outn vcm sump sumn p1 p1b p2 p2b p2e p2eb vdd vss summer
+xlad vrefp vrefn thp thn vcm_tap vss ladder
+xcmp2 sump sumn thp thn lat therm2 therm2b vdd vss comparator
+xcmp1 sump sumn vcm_tap vcm_tap lat therm1 therm1b vdd vss comparator
+xcmp0 sump sumn thn thp lat therm0 therm0b vdd vss comparator
 
 * WIRE LOADS
-xwdout0 dout0 vss cparasitic c=10f                ; comparator outputs to the DWA, 100 um
-xwdout1 dout1 vss cparasitic c=10f
-xwdout2 dout2 vss cparasitic c=10f
-.ends whasel_network
+xwtherm0 therm0 vss cparasitic c=10f              ; comparator outputs to the DWA, 100 um
+xwtherm1 therm1 vss cparasitic c=10f
+xwtherm2 therm2 vss cparasitic c=10f
+.ends whasel_quantizer

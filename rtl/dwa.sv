@@ -1,4 +1,4 @@
-// Data-weighted averaging of the three-element DAC, one pointer for Cs1 and one for each Cs2 path.
+// Decision register and data-weighted averaging of the three-element DAC, one pointer for Cs1 and one for each Cs2 path.
 `timescale 1ns / 1ps
 
 module dwa (
@@ -8,15 +8,15 @@ module dwa (
     input  logic       en,
     input  logic       even,     // high in cycles where path A samples
     input  logic [2:0] therm,    // comparator outputs, thermometer code
-    output logic [2:0] sel,      // Cs1 elements to vrefp in this phi2, from the dec edge
+    output logic [2:0] dout,     // converter output, therm taken on dec
+    output logic [2:0] sel,      // Cs1 elements to vrefp in this phi2, from dout
     output logic [2:0] sel_d,    // transferring Cs2 path's elements to vrefp
     output logic       first     // transferring Cs2 path goes to vcm
 );
 
     logic [1:0] ptr_s1, ptr_a, ptr_b;
     logic [1:0] phase;     // 0 in reset, 1 in the first cycle after release, 2 afterwards
-    logic [2:0] decision;  // therm taken at dec
-    logic [1:0] count, count_now;
+    logic [1:0] count;
 
     function automatic logic [2:0] rotate(input logic [1:0] ones, input logic [1:0] ptr);
         logic [2:0] mask;
@@ -34,23 +34,20 @@ module dwa (
         advance = (sum >= 3'd3) ? 2'(sum - 3'd3) : sum[1:0];
     endfunction
 
-    assign count_now = 2'(therm[0]) + 2'(therm[1]) + 2'(therm[2]);
-    assign count = 2'(decision[0]) + 2'(decision[1]) + 2'(decision[2]);
+    assign count = 2'(dout[0]) + 2'(dout[1]) + 2'(dout[2]);
     assign first = (phase != 2'd2);
 
     // DECISION
-    // The three comparators settle within a few ns of each other after the latch edge, so
-    // the code is taken once on dec, and the DAC never sees the codes in between. dec rises
-    // after the comparators resolve and early enough for the Cs1 levels to settle before phi2.
+    // therm is taken once, by one flip-flop a bit, and the output, sel and the next sel_d all
+    // come from that register. A comparator near its threshold can still resolve after dec;
+    // flip-flops of their own for sel would then take a code other than the output's.
     always_ff @(posedge dec or negedge rst_n) begin
-        if (!rst_n) begin
-            decision <= 3'b000;
-            sel      <= 3'b000;
-        end else begin
-            decision <= therm;
-            sel      <= en ? rotate(count_now, ptr_s1) : therm;
-        end
+        if (!rst_n) dout <= 3'b000;
+        else        dout <= therm;
     end
+
+    // sel moves again when ptr_s1 advances on phi1, while the Cs1 plates sample the input
+    assign sel = en ? rotate(count, ptr_s1) : dout;
 
     // POINTERS
     // The edge that starts a cycle sees the previous cycle's decision; the Cs2 path that
@@ -77,7 +74,7 @@ module dwa (
                     ptr_b <= advance(ptr_b, count);
                 end
             end else begin
-                sel_d <= decision;
+                sel_d <= dout;
             end
         end
     end

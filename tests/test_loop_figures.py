@@ -26,11 +26,12 @@ def synthetic_run(kick=0.3):
     step = 0.17
     time, columns = [0.0], {name: [0.0] for name in ("outp", "outn", "sump", "sumn", "thp", "thn",
                                                      "inp", "inn", "dout0", "dout1", "dout2",
-                                                     "p_vdd", "p_vrefp", "p_vrefn", "p_vcm")}
+                                                     "sel0", "sel1", "sel2", "seld0", "seld1", "seld2",
+                                                     "first", "p_vdd", "p_vrefp", "p_vrefn", "p_vcm")}
     for n, start in enumerate(starts):
         count = run["count"][n]
         w_next = run["w"][n + 1] if n + 1 < len(run["w"]) else run["w"][n]
-        for offset in (0.0, 700e-9, 770e-9, 1000e-9, 1001e-9, 1100e-9):
+        for offset in (0.0, 700e-9, 770e-9, 1000e-9, 1001e-9, 1100e-9, 1540e-9):
             time.append(start + offset)
             if offset < 800e-9:
                 w = run["w"][n]
@@ -41,7 +42,13 @@ def synthetic_run(kick=0.3):
                       "thp": 0.6 + step / 2, "thn": 0.6 - step / 2,
                       "inp": 0.6 + u[n] / 2, "inn": 0.6 - u[n] / 2,
                       "dout0": VDD * (count >= 1), "dout1": VDD * (count >= 2), "dout2": VDD * (count >= 3),
+                      "first": VDD * (n == 0),
                       "p_vdd": 50e-6, "p_vrefp": 2e-6, "p_vrefn": -1e-6, "p_vcm": 0.0}
+            # DWA-like element choices: Cs1 from this cycle's code, Cs2 from the previous one's
+            previous = run["count"][n - 1] if n > 0 else 0
+            for k in range(3):
+                values[f"sel{k}"] = VDD * ((k - n) % 3 < count)
+                values[f"seld{k}"] = VDD * ((k + n) % 3 < previous)
             for name in columns:
                 columns[name].append(values[name])
     time.append(starts[-1] + loop.PERIOD + 10e-9)
@@ -114,6 +121,32 @@ def test_wrong_decision_is_counted():
     inside = (waves["time"] > start + 760e-9) & (waves["time"] < start + 1050e-9)
     waves["dout2"][inside] = VDD
     assert loop.figures(waves, VDD, IDEAL)["decision_errors"] == 1
+
+
+def test_output_code_against_the_dac():
+    waves, run, _ = synthetic_run()
+    assert loop.figures(waves, VDD, IDEAL)["code_mismatches"] == 0
+
+    # One Cs1 element dropped in one cycle with two elements high
+    cycle = next(n for n, count in enumerate(run["count"]) if count == 2)
+    start = loop.cycle_starts()[cycle]
+    inside = (waves["time"] > start) & (waves["time"] < start + loop.PERIOD)
+    dropped = dict(waves)
+    for k, level in enumerate((VDD, 0.0, 0.0)):
+        dropped[f"sel{k}"] = np.where(inside, level, waves[f"sel{k}"])
+    assert loop.figures(dropped, VDD, IDEAL)["code_mismatches"] == 1
+
+
+def test_cs2_code_compared_with_the_previous_output():
+    # Cs2 paths that took this cycle's code instead of the previous one
+    waves, run, _ = synthetic_run()
+    starts = loop.cycle_starts()
+    same = dict(waves)
+    for k in range(3):
+        same[f"seld{k}"] = waves[f"sel{k}"].copy()
+    changes = int(np.count_nonzero(np.diff(run["count"][:len(starts)])))
+    assert changes > 20
+    assert loop.figures(same, VDD, IDEAL)["code_mismatches"] == changes
 
 
 def test_swapped_output_code_is_caught():

@@ -208,3 +208,39 @@ def test_decision_errors_refuse_bad_input():
         measure.decision_errors(inputs, 0.17, np.where(bits > 0, 0.6, 0.0), VDD, 2e-3)
     with pytest.raises(ValueError):
         measure.decision_errors(np.array([]), 0.17, np.zeros((3, 0)), VDD, 2e-3)
+
+
+def bits_of(counts, rotate=0):
+    """Three rows of element levels with count[n] elements high, starting at element rotate + n."""
+    return np.array([[VDD * ((k - rotate - n) % 3 < count) for n, count in enumerate(counts)] for k in range(3)])
+
+
+def test_code_mismatches_known_answer():
+    output = [1, 2, 3, 0, 2]
+    cs2 = [3, 1, 2, 3, 0]
+    first = [VDD, 0, 0, 0, 0]
+    assert measure.code_mismatches(bits_of(output), bits_of(output, 1), bits_of(cs2), first, VDD) == 0
+    assert measure.code_mismatches(bits_of(output), bits_of([1, 2, 2, 0, 2]), bits_of(cs2), first, VDD) == 1
+    assert measure.code_mismatches(bits_of(output), bits_of(output), bits_of([3, 1, 2, 2, 0]), first, VDD) == 1
+
+
+def test_code_mismatches_cs2_one_cycle_later_and_held_by_first():
+    output = [1, 2, 3, 0, 2]
+    # Cs2 in the same cycle as the output: every change of code is a mismatch
+    assert measure.code_mismatches(bits_of(output), bits_of(output), bits_of(output), [0] * 5, VDD) == 4
+    # first high in every cycle leaves Cs2 out
+    assert measure.code_mismatches(bits_of(output), bits_of(output), bits_of([0] * 5), [VDD] * 5, VDD) == 0
+
+
+def test_code_mismatches_refuse_bad_input():
+    good = bits_of([1, 2, 3])
+    with pytest.raises(ValueError):
+        measure.code_mismatches(good, good, bits_of([1, 2]), [0, 0, 0], VDD)
+    with pytest.raises(ValueError):
+        measure.code_mismatches(good, good, good, [0, 0.6, 0], VDD)
+    midrail = good.copy()
+    midrail[1, 1] = 0.6
+    with pytest.raises(ValueError):
+        measure.code_mismatches(good, midrail, good, [0, 0, 0], VDD)
+    with pytest.raises(ValueError):
+        measure.code_mismatches(good, good, good, [0, 0], VDD)
