@@ -21,7 +21,8 @@ Block diagram
               |    one OTA, CI, Cf1, Cf2A/B, Cs1, Cs2A/B                                 |
               |            ^                                               3 StrongARM + rppd ladder
               |            | 3-element DAC on Cs1, Cs2A, Cs2B                            |
-              |            +---- sel, sel_d, first <---- DWA (SystemVerilog) <---- dout[2:0]
+              |            +---- sel, sel_d, first <---- DWA (SystemVerilog) <---- therm[2:0]
+              |                                              +----> dout[2:0], the output code
               +--> test mux (OTA outputs to atest)
 
 NTF(z) = (1 - 2 cos(alpha) z^-1 + z^-2) / (1 - 0.501 z^-1 + 0.251 z^-2) with alpha =
@@ -33,7 +34,9 @@ Pins
 ----
 
 The analog top is ``whasel`` in ``cells/whasel.spice``; the DWA is ``dwa`` in
-``rtl/dwa.sv``.
+``rtl/dwa.sv``. The DWA's clk and dec take dwa_clk and dwa_dec, its therm[k] takes thermk,
+and its sel, sel_d and first drive sel0..2, seld0..2 and first; en high turns the rotation
+on. The converter's output code is the DWA's dout[2:0].
 
 .. list-table::
    :header-rows: 1
@@ -56,22 +59,31 @@ The analog top is ``whasel`` in ``cells/whasel.spice``; the DWA is ``dwa`` in
      - 1 uA bias current into the OTA
    * - phi1, phi1e, phi2, phi2e
      - clock
-     - non-overlapping sampling and transfer phases and their early versions
+     - non-overlapping sampling and transfer phases and their early versions (table below)
    * - latch
      - clock
      - comparator evaluation, rising at 755 ns of each cycle
    * - dec
      - clock
-     - DWA decision register, rising at 775 ns
+     - the DWA's decision register, rising at 775 ns
    * - even
      - clock
      - high in cycles where the Cs2A/Cf2A path samples, toggles at 1550 ns
    * - rst_n
      - digital in
-     - loop reset: CI shorted, Cf2 and Cs2 plates at vcm, summing nodes reset
-   * - dout0, dout1, dout2
+     - loop reset: CI shorted, Cf2 and Cs2 plates at vcm, summing nodes reset, DWA cleared
+   * - therm0, therm1, therm2
      - digital out
-     - thermometer output of the three comparators (dout0 is the lowest threshold)
+     - the comparators' SR latches, thermometer code (therm0 the lowest threshold), to the
+       DWA's therm inputs only. They move from a few ns after latch rises, and an input near
+       a threshold can move them as late as dec or later, so they are not the output code.
+   * - dout[2:0] of ``dwa``
+     - digital out
+     - the converter's output code, thermometer (dout[0] the lowest threshold): the register
+       that takes therm on the rising edge of dwa_dec and sets sel and the next sel_d. Valid
+       from 785 ns, 10 ns after dec rises, until the next rising edge of dec; 000 while rst_n
+       is low. A comparator that resolves after dec is read as its previous bit, on the
+       output and the DAC alike.
    * - sel0..2, seld0..2, first
      - digital in
      - DAC element levels for Cs1 and the transferring Cs2 path, from the DWA
@@ -81,6 +93,56 @@ The analog top is ``whasel`` in ``cells/whasel.spice``; the DWA is ``dwa`` in
    * - test_en, test_sel, atest
      - test
      - transmission-gate mux of the OTA outputs to the atest pad
+
+Clock edges
+-----------
+
+The bench drives every clock as the loop deck does (``benches/loop.sp``), with 2 ns edges
+through 200 ohm into the clock buffer. Each time is where an edge starts within the
+1562.5 ns cycle; the loop depends on their order. Cs1 takes its DAC levels from sel during
+phi2, so phi2 must not start before sel has settled, 10 ns after dec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Clock
+     - Rises (ns)
+     - Falls (ns)
+     - Note
+   * - phi1
+     - 0
+     - 760
+     - samples u on Cs1; dwa_clk, the DWA's pointer clock
+   * - phi1e
+     - 0
+     - 750
+     - early phi1, drives the top-plate switches, which open first
+   * - latch
+     - 755
+     - 1500
+     - comparators evaluate while high, reset while low
+   * - dec
+     - 775
+     - 1540
+     - dwa_dec, the DWA's decision register
+   * - phi2
+     - 790
+     - 1540
+     - transfer; DAC levels on Cs1 and the transferring Cs2 path
+   * - phi2e
+     - 790
+     - 1530
+     - early phi2, drives the top-plate switches and the summer's reset, which open first
+   * - even
+     - 1550
+     - 1550
+     - toggles at 1550 ns of every cycle
+   * - rst_n
+     - 1550
+     -
+     - released at 1550 ns of a cycle, after phi2 and before the next phi1 (the loop deck
+       holds it low for nine cycles)
 
 Operating conditions
 --------------------

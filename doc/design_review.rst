@@ -308,3 +308,9 @@ unless the row names the CI run.
        sample at ss_cold against 148 s).
      - CPU printed by ``times`` in ``.ci/run``: the CI run of 1830dc8 took 88 minutes and
        501 CPU-minutes, the loop 54 to 61 minutes a corner; pending row loop-cpu.
+   * - E6
+     - high
+     - At ss_hot a comparator within 0.1 mV of its threshold resolved after dec, so dout
+       showed a code the DAC never used.
+     - Output from the DWA's decision register, which sets both DAC paths.
+     - ``late_decision_codes``, ``code_mismatches`` rows.

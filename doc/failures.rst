@@ -126,6 +126,31 @@ Whole loop
   while Icarus held the right one, so one Cs1 element went to the wrong reference and w
   jumped by 0.38 V. The DWA now takes the decision on the rising edge of phi2, and every
   output changes once a cycle, on a clock edge.
+- **The output code and the DAC code differed at ss_hot.** The output pins dout0..2 came
+  straight from the comparators' SR latches, while the DWA registered the same signals on
+  dec for the DAC. The tail sinks of about 2.4 uA a pair make the latch slow at ss_hot, and
+  a comparator whose input lay within tens of uV of its threshold resolved after dwa_dec:
+  the DAC levels of Cs1 and of the next Cs2 transfer came from the previous bit, the output
+  from the new one, an unshaped step the loop never fed back. In a 256-cycle loop at ss_hot
+  (mismatch sample 1) one such cycle took the in-band error of v - u from -64.8 to
+  -36.7 dBFS, and the behavioural model with a 14 uV window of late decisions lost 14 dB of
+  peak SNDR in 2^16 cycles. The 256-cycle benches held no decision that close to a
+  threshold, the decision row compared dout with the comparator input and not with the DAC
+  code, and the flow's constraint timed the comparators at 765 ns, 10 ns after latch. The
+  ``late_decision`` bench now steps the quantizer input (summer, ladder, the three
+  comparators, the clock buffer and the DWA through d_cosim, one cycle a trial) about each
+  threshold by bisection and compares the output code with the Cs1 code and the next Cs2
+  code; the loop counts the same mismatches every cycle. The output is now the DWA's
+  decision register, which also sets sel and the next sel_d, and the comparator outputs
+  are pins therm0..2 into the DWA alone. ``signoff sim signoff/whasel.toml late_decision
+  --corner ss_hot`` with the extracted summer, ladder and comparators: 13 of 39 trials
+  resolved after dwa_dec (21.35 ns after the bench's latch edge), the latest decisions at
+  2 mV of overdrive came 18.17 to 18.68 ns after it with 0.88 to 0.93 ns per factor e of
+  overdrive, and inputs within 66 to 98 uV of a threshold resolved late. With the planted
+  patch ``tests/faults/dwa_output_from_comparators.patch`` (the old wiring) the same run
+  counted 13 mismatching codes, and the DWA testbench 3997 failures in 4000 cycles; with
+  the register, none and none. The flow's constraint now times therm 2.67 ns before dec
+  at the DWA's pin, as the 2 mV decision of that run, and dout as valid 10 ns after dec.
 
 OTA layout
 ----------

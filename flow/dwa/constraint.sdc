@@ -6,8 +6,12 @@ create_clock -name phi1 -period $period [get_ports clk]
 create_clock -name dec -period $period -waveform {775 1540} [get_ports dec]
 set_clock_uncertainty 1.0 [get_clocks {phi1 dec}]
 
-# Comparators decide a few ns after latch rises at 755 ns
-set_input_delay 765 -clock phi1 [get_ports {therm[*]}]
+# At ss_hot a comparator 2 mV from its threshold (the loop bench's decision band) switches
+# 2.67 ns before dec reaches the DWA: 18.68 ns against 21.35 ns after the bench's latch edge
+# (late_decision bench, ss_hot, extracted comparators, summer and ladder). With dec at 775 ns
+# at the DWA's pin, therm arrives at 772.3 ns. A later decision is registered as the previous
+# bit, on the output and the DAC alike.
+set_input_delay 772.3 -clock phi1 [get_ports {therm[*]}]
 
 # en is a static setting, constrained as if it moved with the decision
 set_input_delay 765 -clock phi1 [get_ports en]
@@ -16,10 +20,11 @@ set_input_delay 765 -clock phi1 [get_ports en]
 # phi1 edge. Timed from dec, so that the next dec edge captures them, not the one before.
 set_input_delay 777 -clock dec [get_ports {even rst_n}]
 
-# sel_d and first must reach the switch drivers before phi2 at 790 ns. sel must arrive
-# within 10 ns of dec, so that the reference inverters settle before phi2.
-set_output_delay [expr $period - 785] -clock phi1 [get_ports {sel_d[*] first}]
-set_output_delay [expr $period - 10] -clock dec [get_ports {sel[*]}]
+# Every output must hold its new value by 785 ns, 10 ns after dec, so that the reference
+# inverters settle before phi2 at 790 ns. sel comes from the decision register (dec) and the
+# Cs1 pointer (phi1), and dout is the output code, given as valid 10 ns after dec. Timed from
+# phi1, the bound serves paths launched by either clock.
+set_output_delay [expr $period - 785] -clock phi1 [get_ports {sel_d[*] first sel[*] dout[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]

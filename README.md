@@ -16,7 +16,8 @@ the loop.
              |    one OTA, CI, Cf1, Cf2A/B, Cs1, Cs2A/B                                 |
              |            ^                                              3 StrongARM + rppd ladder
              |            | 3-element DAC on Cs1, Cs2A, Cs2B                            |
-             |            +---- sel, sel_d, first <---- DWA (SystemVerilog) <---- dout[2:0]
+             |            +---- sel, sel_d, first <---- DWA (SystemVerilog) <---- therm[2:0]
+             |                                              +----> dout[2:0], the output code
              +--> test mux (OTA outputs to atest)
 ```
 
@@ -344,7 +345,7 @@ each configuration in `signoff/`. Other targets:
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `whasel.spice` is the analog top and the network that loads the OTA |
 | `layout/` | one KLayout script a drawn cell (OTA, capacitor bank, switch array, summer, ladder, comparator) |
-| `rtl/dwa.sv` | data-weighted averaging, three pointers and the first-transfer flag |
+| `rtl/dwa.sv` | decision register (the output code), data-weighted averaging with three pointers, and the first-transfer flag |
 | `benches/` | ngspice decks, the loop, model and logic command benches, the DWA testbench, the loop's measurements and timing, plots of transistor runs |
 | `model/` | NTF synthesis, the behavioural model of the loop, spectrum, model plots |
 | `flow/dwa/` | stock OpenROAD flow set-up and timing script for the DWA |
