@@ -368,13 +368,34 @@ mean -+ 3 sigma.
      -
      -
      - RTL, Icarus
-   * - DWA setup, hold slack (ns); route violations
+   * - DWA setup, hold slack (ns); route violations, therm timed at 765 ns
      - >= 0; 0
      - 5.30, 0.122; 0
      -
      -
      -
      - OpenROAD flow
+
+Decision timing
+~~~~~~~~~~~~~~~
+
+The converter's output code is the DWA's dout[2:0], the register that takes the comparator
+outputs (therm0..2) on dec and also sets the Cs1 levels and the next Cs2 transfer's. At
+ss_hot the comparators are slowest: ``signoff sim signoff/whasel.toml late_decision --corner
+ss_hot`` on commit 98ca9e6 (extracted summer, ladder and comparators, the clock buffer as a
+schematic, the DWA through d_cosim) stepped the input about each threshold in 13 one-cycle
+bisection trials. dwa_dec rose 21.35 ns after the bench's latch edge; a comparator 2 mV from
+its threshold switched 18.17 to 18.68 ns after it, each factor e less overdrive adding 0.88
+to 0.93 ns, and inputs within 66 to 98 uV of a threshold resolved after dwa_dec. 13 of the
+39 trials did, and in none did the output code differ from either DAC code (row
+late_decision_codes; the 256-cycle loop counts the same at every corner, row
+code_mismatches). Such a decision is read as the comparator's previous bit, on the output
+and the DAC alike, so the input lands on a neighbouring level as a threshold error under
+0.1 mV would make it. The flow's
+constraint times therm 2.67 ns before dec at the DWA's pin, as the 2 mV decision of that
+run, and dout and sel as valid 10 ns after dec: ``signoff sim signoff/whasel.toml flow`` on
+commit b06f857 gave 1.62 ns of setup slack (therm to the decision register at the slow
+corner), 0.108 ns of hold slack and no route violations.
 
 On the drawn core
 ~~~~~~~~~~~~~~~~~

@@ -71,12 +71,14 @@ plots and the design notes.
 | In-band thermal noise, no mismatch (dBFS) | none | -75.1 | -76.5 | -74.9 | -73.7 | model |
 | NTF zero, no mismatch (kHz) | 5.40 to 6.16 (own row) | 5.72 | 5.81 | 5.97 | 5.70 | model |
 | DWA testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | RTL |
-| DWA flow: setup, hold slack (ns); route violations | >= 0; 0 | 5.30, 0.122; 0 | | | | flow |
+| DWA flow: setup, hold slack (ns); route violations, therm timed at 765 ns | >= 0; 0 | 5.30, 0.122; 0 | | | | flow |
 
 The power figure counts vdd, the references and ibias; the DWA runs as RTL through d_cosim
 and its logic power is not included (the flow estimates 1.8 to 2.5 uW). The DWA slacks come
 from the stock OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5 % derate.
+corners with a 5 % derate; in that run the constraint timed the comparators at 765 ns, which
+they do not meet at ss_hot, and the slack on the present constraint is under "Decision
+timing" below.
 
 Every row is met. The two stretch rows are not: power by 1.5 uW and peak SNDR by 2.8 dB.
 The peak SNDR has 3.2 dB of margin at its worst sample (69.18 dB at ff_hot), and thermal
@@ -125,6 +127,26 @@ error without it. The decision count with mismatch includes the comparator
 offsets (sigma 4.8 mV), because it measures against the ideal taps. These runs are records,
 and no row holds them. The figures were read from the runs' waveforms with
 `benches/measure.py`.
+
+### Decision timing
+
+The converter's output code is the DWA's dout[2:0], the register that takes the comparator
+outputs (therm0..2) on dec and also sets the Cs1 levels and the next Cs2 transfer's. At
+ss_hot the comparators are slowest: `signoff sim signoff/whasel.toml late_decision --corner
+ss_hot` on commit 98ca9e6 (extracted summer, ladder and comparators, the clock buffer as a
+schematic, the DWA through d_cosim) stepped the input about each threshold in 13 one-cycle
+bisection trials. dwa_dec rose 21.35 ns after the bench's latch edge; a comparator 2 mV from
+its threshold switched 18.17 to 18.68 ns after it, each factor e less overdrive adding 0.88
+to 0.93 ns, and inputs within 66 to 98 uV of a threshold resolved after dwa_dec. 13 of the
+39 trials did, and in none did the output code differ from either DAC code (row
+late_decision_codes; the 256-cycle loop counts the same at every corner, row
+code_mismatches). Such a decision is read as the comparator's previous bit, on the output
+and the DAC alike, so the input lands on a neighbouring level as a threshold error under
+0.1 mV would make it. The flow's
+constraint times therm 2.67 ns before dec at the DWA's pin, as the 2 mV decision of that
+run, and dout and sel as valid 10 ns after dec: `signoff sim signoff/whasel.toml flow` on
+commit b06f857 gave 1.62 ns of setup slack (therm to the decision register at the slow
+corner), 0.108 ns of hold slack and no route violations.
 
 ### On the drawn core
 
