@@ -9,6 +9,8 @@ module dwa_tb;
     logic clk = 1'b0, dec = 1'b0, rst_n = 1'b1, en = 1'b1, even = 1'b1;
     logic [2:0] therm = 3'b000;
     logic [2:0] taken = 3'b000;  // therm at the last dec edge
+    logic [2:0] sel_was;         // sel late in the previous cycle
+    bit sel_was_valid = 1'b0;
     logic [2:0] dout, sel, sel_d;
     logic first;
 
@@ -88,6 +90,7 @@ module dwa_tb;
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             if (cycle == 1) rst_n = 1'b1;
+            if (cycle == 1700 || cycle == 1900) sel_was_valid = 1'b0;  // en is a static setting
             if (cycle == 1700) en = 1'b0;
             if (cycle == 1900) en = 1'b1;
 
@@ -96,6 +99,8 @@ module dwa_tb;
             if (rst_n) reference_edge();
             #1;
             check("sel_d", sel_d, ref_sel_d);
+            // sel changes on dec alone, so the reference drivers stay still while Cs1 samples
+            if (rst_n && sel_was_valid) check("sel through phi1", sel, sel_was);
             if (first !== (ref_phase != 2)) begin
                 failures++;
                 $display("mismatch first at %0t", $time);
@@ -124,6 +129,8 @@ module dwa_tb;
             if (rst_n) begin
                 check("dout held", dout, taken);
                 check("sel held", sel, en ? pick(ref_s1, ones(taken)) : taken);
+                sel_was = sel;
+                sel_was_valid = 1'b1;
             end
             #754;
             dec = 1'b0;
@@ -133,6 +140,7 @@ module dwa_tb;
             even = ~even;
             if (cycle == 2500) begin
                 rst_n = 1'b0;
+                sel_was_valid = 1'b0;
                 #1;
                 reference_reset();
                 if ($isunknown(dout) || $isunknown(sel) || $isunknown(sel_d) || $isunknown(first) ||

@@ -151,6 +151,16 @@ Whole loop
   counted 13 mismatching codes, and the DWA testbench 3997 failures in 4000 cycles; with
   the register, none and none. The flow's constraint now times therm 2.67 ns before dec
   at the DWA's pin, as the 2 mV decision of that run, and dout as valid 10 ns after dec.
+  The first cut of the register left the Cs1 pointer on phi1, so sel, now decoded from the
+  register, changed a second time at the start of phi1 and the reference drivers switched
+  while Cs1 sampled. The 256-cycle loop at ff_hot then drifted from the run before by 8 to
+  18 uV of w in its first ten cycles, one decision 0.17 mV from the middle threshold went
+  the other way at cycle 115, and the record's figures moved (shaped error -70.5 against
+  -67.9 dBFS, rms_ratio 0.924 against 0.960; CI run of 7e7a88a against ``signoff sim`` of
+  25ee832 on the same machine), while tt, ss_cold and ss_hot repeated every printed digit.
+  The pointer now advances on dec by the previous code, so sel changes once a cycle, on
+  dec, as before; the DWA testbench checks sel through phi1 and counted 1907 failures on
+  that first cut.
 
 OTA layout
 ----------

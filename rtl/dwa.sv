@@ -41,12 +41,18 @@ module dwa (
     // therm is taken once, by one flip-flop a bit, and the output, sel and the next sel_d all
     // come from that register. A comparator near its threshold can still resolve after dec;
     // flip-flops of their own for sel would then take a code other than the output's.
+    // ptr_s1 advances on the same edge by the previous code (000 after reset), so sel
+    // changes once a cycle, on dec, and the reference drivers stay still while Cs1 samples.
     always_ff @(posedge dec or negedge rst_n) begin
-        if (!rst_n) dout <= 3'b000;
-        else        dout <= therm;
+        if (!rst_n) begin
+            dout   <= 3'b000;
+            ptr_s1 <= 2'd0;
+        end else begin
+            dout <= therm;
+            if (en) ptr_s1 <= advance(ptr_s1, count);
+        end
     end
 
-    // sel moves again when ptr_s1 advances on phi1, while the Cs1 plates sample the input
     assign sel = en ? rotate(count, ptr_s1) : dout;
 
     // POINTERS
@@ -55,7 +61,6 @@ module dwa (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase  <= 2'd0;
-            ptr_s1 <= 2'd0;
             ptr_a  <= 2'd0;
             ptr_b  <= 2'd0;
             sel_d  <= 3'b000;
@@ -65,7 +70,6 @@ module dwa (
         end else begin
             phase <= 2'd2;
             if (en) begin
-                ptr_s1 <= advance(ptr_s1, count);
                 if (!even) begin
                     sel_d <= rotate(count, ptr_a);
                     ptr_a <= advance(ptr_a, count);

@@ -21,9 +21,9 @@ set_input_delay 765 -clock phi1 [get_ports en]
 set_input_delay 777 -clock dec [get_ports {even rst_n}]
 
 # Every output must hold its new value by 785 ns, 10 ns after dec, so that the reference
-# inverters settle before phi2 at 790 ns. sel comes from the decision register (dec) and the
-# Cs1 pointer (phi1), and dout is the output code, given as valid 10 ns after dec. Timed from
-# phi1, the bound serves paths launched by either clock.
+# inverters settle before phi2 at 790 ns; dout, the output code, is given as valid then too.
+# Timed from phi1, the one bound serves sel and dout, launched on dec, and sel_d and first,
+# launched on phi1.
 set_output_delay [expr $period - 785] -clock phi1 [get_ports {sel_d[*] first sel[*] dout[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs -no_clocks]
