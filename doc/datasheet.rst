@@ -86,7 +86,8 @@ on. The converter's output code is the DWA's dout[2:0].
        output and the DAC alike.
    * - sel0..2, seld0..2, first
      - digital in
-     - DAC element levels for Cs1 and the transferring Cs2 path, from the DWA
+     - DAC element levels for Cs1 and the transferring Cs2 path, from the DWA; sel0..2
+       change once a cycle within 10 ns after dec rises, seld0..2 and first after phi1 rises
    * - dwa_clk, dwa_dec
      - digital out
      - buffered phi1 and dec for the DWA
@@ -381,21 +382,20 @@ Decision timing
 
 The converter's output code is the DWA's dout[2:0], the register that takes the comparator
 outputs (therm0..2) on dec and also sets the Cs1 levels and the next Cs2 transfer's. At
-ss_hot the comparators are slowest: ``signoff sim signoff/whasel.toml late_decision --corner
-ss_hot`` on commit 98ca9e6 (extracted summer, ladder and comparators, the clock buffer as a
-schematic, the DWA through d_cosim) stepped the input about each threshold in 13 one-cycle
-bisection trials. dwa_dec rose 21.35 ns after the bench's latch edge; a comparator 2 mV from
-its threshold switched 18.17 to 18.68 ns after it, each factor e less overdrive adding 0.88
-to 0.93 ns, and inputs within 66 to 98 uV of a threshold resolved after dwa_dec. 13 of the
-39 trials did, and in none did the output code differ from either DAC code (row
-late_decision_codes; the 256-cycle loop counts the same at every corner, row
-code_mismatches). Such a decision is read as the comparator's previous bit, on the output
-and the DAC alike, so the input lands on a neighbouring level as a threshold error under
-0.1 mV would make it. The flow's
+ss_hot the comparators are slowest, and there the late_decision bench of the CI run of
+09f16c4 (extracted summer, ladder and comparators, the clock buffer as a schematic, the DWA
+through d_cosim) stepped the input about each threshold in 13 one-cycle bisection trials.
+dwa_dec rose 21.35 ns after the bench's latch edge; a comparator 2 mV from its threshold
+switched 18.17 to 18.68 ns after it, each factor e less overdrive adding 0.88 to 0.93 ns,
+and inputs within 66 to 98 uV of a threshold resolved after dwa_dec. 13 of the 39 trials
+did, and in none did the output code differ from either DAC code (row late_decision_codes;
+the 256-cycle loop counts the same at every corner, row code_mismatches). Such a decision is
+read as the comparator's previous bit, on the output and the DAC alike, so the input lands
+on a neighbouring level as a threshold error under 0.1 mV would make it. The flow's
 constraint times therm 2.67 ns before dec at the DWA's pin, as the 2 mV decision of that
-run, and dout and sel as valid 10 ns after dec: ``signoff sim signoff/whasel.toml flow`` on
-commit b06f857 gave 1.62 ns of setup slack (therm to the decision register at the slow
-corner), 0.108 ns of hold slack and no route violations.
+run, and dout and sel as valid 10 ns after dec: the flow in the same CI run gave 1.61 ns of
+setup slack (therm to the decision register at the slow corner), 0.098 ns of hold slack and
+no route violations.
 
 On the drawn core
 ~~~~~~~~~~~~~~~~~
@@ -404,7 +404,9 @@ With the switch array, summer, ladder and comparator drawn as well, the CI run o
 1cf9f79 ran every bench on the six cells' reduced extracted netlists, the 256-cycle loop
 included; every figure below comes from that run. The CI run of 0bc8ece on a clean clone
 gave the same figures and ended SIGNOFF OPEN for the modulator, with only the decision row
-open, and SIGNOFF PASS for every other configuration.
+open, and SIGNOFF PASS for every other configuration. The CI run of 09f16c4 (the output code
+taken from the DWA's decision register, and the late_decision bench) repeated every loop
+figure below to the printed digits and ended the same way.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +500,12 @@ open, and SIGNOFF PASS for every other configuration.
      - 0 (own row)
      - 0
      - 1
+     - 0
+     - 0
+   * - Loop cycles whose output code differs from a DAC code (CI run of 09f16c4)
+     - 0 (own row)
+     - 0
+     - 0
      - 0
      - 0
    * - Power at 1.2 V (uW)

@@ -160,7 +160,9 @@ Whole loop
   25ee832 on the same machine), while tt, ss_cold and ss_hot repeated every printed digit.
   The pointer now advances on dec by the previous code, so sel changes once a cycle, on
   dec, as before; the DWA testbench checks sel through phi1 and counted 1907 failures on
-  that first cut.
+  that first cut. In the CI run of 09f16c4 the ff_hot loop gave -67.9 dBFS and rms_ratio
+  0.960 again, and the tt power fell from 47.389 to 47.374 uW, the second switching of the
+  reference drivers.
 
 OTA layout
 ----------

@@ -132,21 +132,20 @@ and no row holds them. The figures were read from the runs' waveforms with
 
 The converter's output code is the DWA's dout[2:0], the register that takes the comparator
 outputs (therm0..2) on dec and also sets the Cs1 levels and the next Cs2 transfer's. At
-ss_hot the comparators are slowest: `signoff sim signoff/whasel.toml late_decision --corner
-ss_hot` on commit 98ca9e6 (extracted summer, ladder and comparators, the clock buffer as a
-schematic, the DWA through d_cosim) stepped the input about each threshold in 13 one-cycle
-bisection trials. dwa_dec rose 21.35 ns after the bench's latch edge; a comparator 2 mV from
-its threshold switched 18.17 to 18.68 ns after it, each factor e less overdrive adding 0.88
-to 0.93 ns, and inputs within 66 to 98 uV of a threshold resolved after dwa_dec. 13 of the
-39 trials did, and in none did the output code differ from either DAC code (row
-late_decision_codes; the 256-cycle loop counts the same at every corner, row
-code_mismatches). Such a decision is read as the comparator's previous bit, on the output
-and the DAC alike, so the input lands on a neighbouring level as a threshold error under
-0.1 mV would make it. The flow's
+ss_hot the comparators are slowest, and there the late_decision bench of the CI run of
+09f16c4 (extracted summer, ladder and comparators, the clock buffer as a schematic, the DWA
+through d_cosim) stepped the input about each threshold in 13 one-cycle bisection trials.
+dwa_dec rose 21.35 ns after the bench's latch edge; a comparator 2 mV from its threshold
+switched 18.17 to 18.68 ns after it, each factor e less overdrive adding 0.88 to 0.93 ns,
+and inputs within 66 to 98 uV of a threshold resolved after dwa_dec. 13 of the 39 trials
+did, and in none did the output code differ from either DAC code (row late_decision_codes;
+the 256-cycle loop counts the same at every corner, row code_mismatches). Such a decision is
+read as the comparator's previous bit, on the output and the DAC alike, so the input lands
+on a neighbouring level as a threshold error under 0.1 mV would make it. The flow's
 constraint times therm 2.67 ns before dec at the DWA's pin, as the 2 mV decision of that
-run, and dout and sel as valid 10 ns after dec: `signoff sim signoff/whasel.toml flow` on
-commit b06f857 gave 1.62 ns of setup slack (therm to the decision register at the slow
-corner), 0.108 ns of hold slack and no route violations.
+run, and dout and sel as valid 10 ns after dec: the flow in the same CI run gave 1.61 ns of
+setup slack (therm to the decision register at the slow corner), 0.098 ns of hold slack and
+no route violations.
 
 ### On the drawn core
 
@@ -157,6 +156,10 @@ that run. The CI run of 0bc8ece (the same circuits and benches, with the layout 
 temporary folders apart), on a clean clone with an empty HOME, gave the same 1,260 bench
 figures and ended SIGNOFF OPEN for `signoff/whasel.toml`, with only the decision row below
 open, and SIGNOFF PASS for every other configuration; it took 542 CPU-minutes by `times`.
+The CI run of 09f16c4 (the output code taken from the DWA's decision register, and the
+late_decision bench), on a clean clone with an empty HOME, repeated every loop figure
+below to the printed digits and ended the same way; it took 274 CPU-minutes on a faster
+machine, the loop 29.5 to 31 minutes a corner and late_decision 4.9 minutes.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -174,6 +177,7 @@ open, and SIGNOFF PASS for every other configuration; it took 542 CPU-minutes by
 | Loop raw OTA output peak (V diff) | <= 0.35 | 0.281 | 0.292 | 0.295 | 0.282 |
 | Loop overload ratio | <= 1 | 0.812 | 0.776 | 0.822 | 0.768 |
 | Loop decisions against the sampled comparator input | 0 (own row) | 0 | **1** | 0 | 0 |
+| Loop cycles whose output code differs from a DAC code (CI run of 09f16c4) | 0 (own row) | 0 | 0 | 0 | 0 |
 | Power at 1.2 V (uW) | <= 80 (stretch 45) | 47.37 |  |  |  |
 | Model over transistor rms of w at the end of phi1 | 0.9 to 1.1 | 1.019 | 0.968 | 1.007 | 0.960 |
 | Model one-cycle error of w over its rms (%) | <= 2 (own row) | 0.40 | 0.62 | 0.73 | 0.43 |
@@ -322,7 +326,8 @@ each, other runs sharing the 8 cores), with 423,819 to 443,482 iterations, where
 schematic quantizer and switch array took 54 to 61 minutes a corner in the CI run of
 1830dc8. The budget is 30 CPU-minutes a corner and 200
 CPU-minutes for the whole CI run, which took 501 in the run of 1830dc8 and 542 in the run of
-0bc8ece. A profile of the
+0bc8ece. On a faster machine the CI run of 09f16c4 took 274 CPU-minutes, its loop 27.7 to
+29.5 minutes a corner by ngspice's timer; the late_decision bench it added took 4.9. A profile of the
 schematic loop and the cuts tried on it are in `doc/failures.rst`: 84.6 % of the time goes
 to device loading, and no cut saved more than 2 % within the 0.5 mV allowed on the OTA
 output. The row loop-cpu of `signoff/pending` holds these figures.
