@@ -113,7 +113,7 @@ def figures(trials):
         y = np.array([record["y"] for _, record in mine])
         high = np.array([record["high"] for _, record in mine])
         offset, gain = thresholds.summer_line(u, y)
-        threshold = 0.5 * sum(thresholds.bracket(u, high))
+        threshold = thresholds.bisection_threshold(u, high)
         overdrive = gain * (u - threshold)
 
         crossed = [(od, record["decided"] - LATCH_EDGE) for od, (_, record) in zip(overdrive, mine)

@@ -65,11 +65,6 @@ alevels [d_o2 d_o1 d_o0 d_first d_sd2 d_sd1 d_sd0 d_s2 d_s1 d_s0] [dout2 dout1 d
 + tolevels
 .model tolevels dac_bridge(out_low=0 out_high=@VDD@ t_rise=1n t_fall=1n)
 
-.ic v(xquant.sump)=0.6 v(xquant.sumn)=0.6 v(xquant.xsum.up)=0.6 v(xquant.xsum.un)=0.6
-+ v(xquant.xsum.wp)=0.6 v(xquant.xsum.wn)=0.6
-.ic v(therm2)=0 v(xquant.therm2b)={vdd} v(therm1)=0 v(xquant.therm1b)={vdd} v(therm0)=0
-+ v(xquant.therm0b)={vdd}
-
 * Every comparator output starts low, as the previous cycle left it
 .ic v(xquant.sump)=0.6 v(xquant.sumn)=0.6 v(xquant.xsum.up)=0.6 v(xquant.xsum.un)=0.6
 + v(xquant.xsum.wp)=0.6 v(xquant.xsum.wn)=0.6
