@@ -157,12 +157,13 @@ Whole loop
   18 uV of w in its first ten cycles, one decision 0.17 mV from the middle threshold went
   the other way at cycle 115, and the record's figures moved (shaped error -70.5 against
   -67.9 dBFS, rms_ratio 0.924 against 0.960; CI run of 7e7a88a against ``signoff sim`` of
-  25ee832 on the same machine), while tt, ss_cold and ss_hot repeated every printed digit.
+  25ee832 on the same machine, both on the extracted core), while tt, ss_cold and ss_hot
+  repeated every printed digit.
   The pointer now advances on dec by the previous code, so sel changes once a cycle, on
   dec, as before; the DWA testbench checks sel through phi1 and counted 1907 failures on
   that first cut. In the CI run of 09f16c4 the ff_hot loop gave -67.9 dBFS and rms_ratio
-  0.960 again, and the tt power fell from 47.389 to 47.374 uW, the second switching of the
-  reference drivers.
+  0.960 again, and the tt power fell from 47.389 to 47.374 uW, as a second switching of the
+  reference drivers each cycle would explain (not measured apart).
 
 OTA layout
 ----------
