@@ -204,6 +204,10 @@ Capacitor bank layout
 - **Units left floating at the track ends.** The tracks were cut at the last lane drawn
   rather than the farthest one, so two units of the rightmost column floated and LVS
   failed. The cut now takes the farthest lane.
+- **TopVia1 partly outside TopMetal1 (TV1.d).** The via joining each covered vss line to
+  the vss track sat at the shield's centre, 0.11 um beyond the right edge of the
+  TopMetal1 cover. The kit's TV1.d rule, a distance check between the via's edges and the
+  metal's, gave no marker for an edge outside the metal. The via now sits at the middle of the cover, 2.04 um from each edge.
 
 Ladder and summer layout
 ------------------------
@@ -220,6 +224,10 @@ Ladder and summer layout
   again, at 170.31 mV at ss_cold.
 - **Gate contact on the wrong side (Cnt.g).** The summer's NMOS gate-contact poly was
   extended on the wrong side of the contact. The extension was flipped.
+- **TopVia1 outside the riser pads (TV1.c).** Each bottom-plate riser's Metal5 pad was
+  1.0 um square under two 0.42 um cuts 0.84 um apart, so each cut stood 0.13 um out of it,
+  and TV1.c gave no marker, as TV1.d gave none in the bank. The pad is now 1.6
+  by 1.0 um, 0.17 um beyond both cuts.
 - **Wide plates near the vss track (M5.f).** The summer's Metal5 plates were 0.5 um from
   the vss track, under the 0.6 um spacing of wide metal. The track was moved up 0.3 um.
 - **Summing-node parasitic above its estimate.** sump first carried 46.4 fF to vss; moving

@@ -115,9 +115,9 @@ def side(s, flip):
     for c in range(len(COLUMNS) - 1):
         x = c * COLUMN_PITCH
         box(METAL5, x + SHIELD, 0, x + SHIELD + LANE, y(vss_track))
-        box(TOPMETAL1, x + PLATE + LANE_SPACE + 0.2, y(vss_bottom), x + SHIELD + LANE - 0.3,
-            y(vss_track + 0.7))
-        via(x + SHIELD + LANE / 2, y(vss_track))
+        cover = (x + PLATE + LANE_SPACE + 0.2, x + SHIELD + LANE - 0.3)
+        box(TOPMETAL1, cover[0], y(vss_bottom), cover[1], y(vss_track + 0.7))
+        via(sum(cover) / 2, y(vss_track))        # on the vss track, wholly under the cover
         if c > 0:
             via(x + SHIELD + LANE / 2, y(vss_bottom))
 

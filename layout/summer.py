@@ -143,7 +143,7 @@ def via4(x, y):
 
 def topvia(x, y, pad=True):
     if pad:
-        square(METAL5, x, y, 1.0)
+        box(METAL5, x - 0.8, y - 0.5, x + 0.8, y + 0.5)     # 0.17 beyond both cuts
     square(TOPVIA1, x - 0.42, y, 0.42)
     square(TOPVIA1, x + 0.42, y, 0.42)
 
