@@ -567,7 +567,7 @@ two. The crossed corners in the same run give a quantizer step of 169.4, 170.9, 
 169.1 mV at ss_cold_bcs, ff_hot_wcs, ff_hot_low and ff_cold.
 
 The drawn cells alone, from ``signoff run signoff/CELL.toml`` for each of the six on
-commit f40ef33 (extracted):
+commit f40ef33, and for the capbank and summer on commit fa45107 (extracted):
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +583,7 @@ commit f40ef33 (extracted):
      - 0 errors, match
    * - capbank
      - 116364
-     - 3254
+     - 3253
      - 0 errors, match
    * - switches
      - 25742
@@ -629,10 +629,10 @@ holds one row of its own on the extracted cell alone:
      - 0.00265
    * - abs(Cf2A/Cf2B - 1), each side
      - <= 0.0005
-     - < 5e-9
-     - < 5e-9
-     - < 5e-9
-     - < 5e-9
+     - < 6e-9
+     - < 6e-9
+     - < 6e-9
+     - < 6e-9
    * - Cf2A/CI and Cf2B/CI
      - 0.9996 to 1.0004
      - 1.0000

@@ -215,14 +215,15 @@ ff_hot_low and ff_cold.
 | cell | area (um2) | wiring capacitance (fF) | DRC, LVS | figures on the extracted cell alone, tt, ss_cold, ss_hot, ff_hot |
 |---|---|---|---|---|
 | ota | 24292 | 741 | 0 errors, match | open-loop gain 75.25, 73.30, 71.26, 76.13 dB |
-| capbank | 116364 | 3254 | 0 errors, match | zero term 0.00263, 0.00261, 0.00261, 0.00265; Cf2A/Cf2B - 1 under 5e-9 |
+| capbank | 116364 | 3253 | 0 errors, match | zero term 0.00263, 0.00261, 0.00261, 0.00265; Cf2A/Cf2B - 1 under 6e-9 |
 | switches | 25742 | 1689 | 0 errors, match | p-minus-n charge of one cycle 0.0010, 0.0009, 0.0004, 0.0064 fC (row 1.70) |
 | summer | 43882 | 641 | 0 errors, match | signal gain g 0.29119, 0.29163, 0.29162, 0.29066 (row 0.28869 to 0.30042) |
 | ladder | 10620 | 294 | 0 errors, match | tap step 174.65, 174.68, 174.68, 174.62 mV (row 172.76 to 176.24) |
 | comparator | 2491 | 221 | 0 errors, match | systematic offset, upper connection, 0.30, 0.50, 0.70, 0.10 mV (row 4.8) |
 
-These come from `signoff run signoff/CELL.toml` for each cell on commit f40ef33 (extracted); the
-wiring capacitance is the sum of the capacitors that the extraction added in that run.
+These come from `signoff run signoff/CELL.toml` for each cell on commit f40ef33, and for the
+capbank and summer on commit fa45107 (extracted); the wiring capacitance is the sum of the
+capacitors that the extraction added in that run.
 
 - OTA: the input pair and the first-stage loads are ABBA common centroids, mirrored about
   the OTA's axis.
